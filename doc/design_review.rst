@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn up, by readers who had no part in it
+and were given only the specification and the plan. They worked concrete cases through it and
+reported faults that they could show. A second review of the same plan added the cases R1 to R5.
+Each row gives the failing case, its severity, what was changed, and the test or run that covers it
+now. "Pending" means that the part which covers the case is not built yet and stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - A write captured at the edge that first samples PD high never reaches the cells, because the
+       same edge turns the header off before the wordline rises.
+     - serious
+     - That edge only drops READY. CLAMP, ISO_B and the header follow one edge later, and the
+       periphery clock CLKP comes from a kit clock gate whose latch held READY high before the edge,
+       so the access completes.
+     - powerdown bench (wake_read: the first read after READY is the word written on the PD edge);
+       sequencer bench (access on the PD edge)
+   * - DR2
+     - Three planted faults could not fail their rows: the split rows have no floor, WAKE 0 and 1
+       gave the same count, and a finger swap passes LVS.
+     - serious
+     - The skew fault aims at offset_mean_tt. The READY-early fault aims at sequencer_bench, which
+       runs every WAKE code, and WAKE now counts WAKE + 1 edges. The bitcell or replica fault and
+       the layout fault need the model and the drawn core.
+     - faults check (two entries); the other two are pending
+   * - DR3
+     - A PD that falls just before an edge leaves the periphery 1.6 ns to settle before READY.
+     - serious
+     - PD may change at most 2 ns after a rising edge. The bench releases it exactly then, and the
+       wake rows are stated at WAKE = 0.
+     - powerdown bench, wake_time and wake_bitlines at every corner
+   * - DR4
+     - An amplifier that never resolves walks the bisection to the end of its bracket and reports a
+       plausible offset with zero sigma.
+     - moderate
+     - Both ends of a 160 mV bracket are simulated first and must decide opposite ways with the
+       outputs 0.8 VDD apart, every step is checked the same way, and the log is parsed and checked
+       in Python.
+     - tests/test_offset.py (SAE held low, offset outside the bracket, missing, short and garbled
+       logs)
+   * - DR5
+     - Cells never written sit at their switching point after the operating point and draw tens of
+       microamperes each in power-down.
+     - moderate
+     - The powerdown bench writes all 16 words before power-down and reads all 16 back.
+     - powerdown bench, powerdown_current and powerdown_data
+   * - DR6
+     - CLK to Q through flops, decoder, isolation cell and output latch sums to 4.4 to 5.1 ns at
+       ss_cold.
+     - serious
+     - Inputs pass kit latches that are transparent while the clock is low, so the decode settles
+       before the edge, and the output latch is a NAND set-reset latch on VDD with no separate
+       isolation cell.
+     - pattern bench, access_time at ss_cold
+   * - DR7
+     - The powerdown bench would have to simulate microseconds of VDDP decay.
+     - serious
+     - The clock stops during power-down, VDDP is discharged by a bench-only nfet (R3), and the
+       clock then runs for ten cycles to measure the current. CI is held to 100 CPU minutes.
+     - CPU time of each bench from the CI run, in the README
+   * - DR8
+     - Four to six clocked flops in power-down take the current to 27 to 33 uA against 30 uA, and
+       skew pfets on VDD would leak into the gated periphery.
+     - serious
+     - No sequencer register is clocked in power-down: only the latches of its two kit clock gates
+       see CLK. The skew pfets have gate and source on VDDP.
+     - powerdown bench, powerdown_current at ff_hot
+   * - DR9
+     - With 8 mV of sigma the ff_hot spec and the aged improvement sat within one standard error of
+       their limits.
+     - serious
+     - The latch pair is sized for about 6 mV of sigma (1.2 um2 a side for the nfets, 0.72 um2 for
+       the pfets), and the built-in offset sits near -27 mV at tt.
+     - offset bench, 40 samples at every corner; aged bench
+   * - DR10
+     - The model's own error had to stay under 0.5 mV for the 3 mV agreement to hold.
+     - moderate
+     - Sigma is held near 6 mV; the model takes its capacitances and Vov from block simulations.
+     - pending (the model is not built yet)
+   * - DR11
+     - The kit's fs and sf sections were read the wrong way round, so the write and read-disturb
+       corners stressed nothing.
+     - serious
+     - The corners are fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf, 1.98 V, 125 C), named after the
+       kit's sections.
+     - the corner list of the locked limits; every macro bench runs at both
+   * - DR12
+     - Independent draws for the skewed and balanced slices added about 8 points of noise to the
+       aged improvement.
+     - serious
+     - Each sample copies every device's delvto from the skewed slice to its twin in the balanced
+       slice, matched by terminal nets, before the aging is added.
+     - tests/test_aging.py; the aged bench checks the copy on every sample
+   * - DR13
+     - With one SAE on tail and pass gates, the latch nodes hang on the bitlines while the tail
+       conducts, which cuts the skew ratio and pulls the bitlines down.
+     - moderate
+     - SAISO, an earlier tap of the replica chain, turns the pass gates off, and SAE follows two
+       stages later. SAISO also falls only after SAE has fallen.
+     - pattern bench, row isolation_first at every corner
+   * - DR14
+     - Setting delvto instead of adding to it erases the mismatch draw, and aging one finger gives
+       half the shift.
+     - moderate
+     - The aging adds to the delvto of every finger found by terminals, and the command reads each
+       one back.
+     - tests/test_aging.py (finger count, each finger at its value plus 30 mV)
+   * - R1
+     - The split rows measured the bitlines at SAE, after the amplifier had been cut off, so they
+       counted swing that the latch never sees.
+     - serious
+     - split_mv is the smaller of the bitline split at SAE and the correctly signed SAOUT - SAOUTB
+       as SAE passes a fifth of VDD, just before the tail conducts.
+     - pattern bench, split rows and the split-over-spec goals
+   * - R2
+     - An access held on the pins during wake-up is not accepted, yet READY released the wordline in
+       mid-cycle and overwrote a word.
+     - serious
+     - The periphery clock CLKP is CLK through a kit clock gate on READY, whose latch is transparent
+       only while CLK is low. No CLKP pulse follows the edge at which READY rises, and the access on
+       the PD edge still gets its pulse.
+     - powerdown bench, which holds EN = WE = 1 writing zeros to word 9 through power-down and
+       wake-up; powerdown_data
+   * - R3
+     - At the cold corners VDDP leaks away in milliseconds, so the wake-up started from a charged
+       periphery and the wake rows passed with any header.
+     - serious
+     - A bench-only nfet discharges VDDP while the clock is stopped and is off before release.
+     - own row wake_from_discharged (VDDP below 200 mV at release) at every corner
+   * - R4
+     - In a write the pass gates stayed on, so SAOUT followed the written bitline toward a pmos
+       threshold and could flip Q, which must hold until the next read.
+     - moderate
+     - SAISO is held high from the start of every write (WISO, ahead of the write pulse), and the
+       output latch captures only while SAE is high, which never happens in a write.
+     - own row output_hold: Q checked through the writes of opposite data after a read
+   * - R5
+     - Checkerboard words depend only on A[0], so a decoder gate missing an address bit is invisible.
+     - moderate
+     - The powerdown bench writes {~A, A, ~A, A} to word A and reads all 16 words back.
+     - powerdown bench, powerdown_data

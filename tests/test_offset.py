@@ -1,0 +1,178 @@
+"""Offset bisection: the step log checks and short ngspice runs at tt."""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from wursense import netlist, offset
+from wursense.offset import OffsetError, Shift
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LEAF_CELLS = ["precharge", "write_driver", "sense_amp", "sense_amp_balanced"]
+KIT_INCLUDES = [
+    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+    "corners/tt.spice", "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice",
+]
+
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value or not Path(value, "sky130A").is_dir():
+        raise AssertionError("PDK_ROOT does not hold sky130A, so the simulations cannot run")
+    return Path(value)
+
+
+def bench_environment(folder, seed=1, mismatch=False, extra=(), buffer=True):
+    """The files and variables that signoff gives a command at tt, written into folder."""
+    folder = Path(folder)
+    combined = pdk_root() / "sky130A" / "libs.tech" / "combined"
+    header = [f"* tt, seed {seed}", f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0",
+              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    header += [f".include {combined / name}" for name in KIT_INCLUDES]
+    header += [f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+
+    cells = [(ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS]
+    if buffer:
+        library = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+        cells.append(netlist.subcircuit_text(library.read_text(), offset.BUFFER))
+    cells += [Path(path).read_text() for path in extra]
+    (folder / "cells.spice").write_text("\n".join(cells))
+
+    (folder / "run").mkdir()
+    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": str(seed)}
+
+
+def run_command(mode, env):
+    return subprocess.run([sys.executable, "-m", "wursense.offset", mode], cwd=ROOT,
+                          env={**os.environ, **env}, capture_output=True, text=True)
+
+
+class StepLogTest(unittest.TestCase):
+
+    def check(self, name, tags=("skew",), vdd=1.8, latch_delvto=None):
+        return offset.check_steps((CASES / name).read_text(), list(tags), vdd, latch_delvto)
+
+    def test_skewed_log(self):
+        # codes -151 and -150 close the bracket, 0.15625 mV each
+        self.assertAlmostEqual(self.check("steps_skewed.log")["skew"], -23.515625)
+
+    def test_aged_log_with_two_amplifiers(self):
+        offsets = self.check("steps_aged.log", tags=("skew", "bal"))
+        self.assertAlmostEqual(offsets["skew"], 6.484375)
+        self.assertAlmostEqual(offsets["bal"], 34.453125)
+
+    def test_missing_log(self):
+        with self.assertRaisesRegex(OffsetError, "wrote no"):
+            offset.read_log(CASES / "steps_missing.log")
+
+    def test_empty_log(self):
+        with self.assertRaisesRegex(OffsetError, "empty"):
+            offset.check_steps("", ["skew"], 1.8)
+
+    def test_truncated_line(self):
+        with self.assertRaisesRegex(OffsetError, "line 14 is not understood"):
+            self.check("steps_truncated.log")
+
+    def test_garbled_number(self):
+        with self.assertRaisesRegex(OffsetError, "line 5 is not understood"):
+            self.check("steps_garbled.log")
+
+    def test_short_log(self):
+        with self.assertRaisesRegex(OffsetError, "11 steps of skew"):
+            self.check("steps_short.log")
+
+    def test_step_off_the_midpoint(self):
+        with self.assertRaisesRegex(OffsetError, "not the midpoint"):
+            self.check("steps_not_midpoint.log")
+
+    def test_mismatch_draw_changed(self):
+        with self.assertRaisesRegex(OffsetError, "changed during the bisection"):
+            self.check("steps_delvto_drift.log")
+
+    def test_unresolved_step(self):
+        with self.assertRaisesRegex(OffsetError, "did not resolve by 30 ns"):
+            self.check("steps_unresolved.log")
+
+    def test_bracket_not_crossed(self):
+        with self.assertRaisesRegex(OffsetError, "outside the bracket"):
+            self.check("steps_outside_bracket.log")
+
+    def test_supply_of_another_corner(self):
+        with self.assertRaisesRegex(OffsetError, "supply"):
+            self.check("steps_skewed.log", vdd=1.62)
+
+    def test_latch_delvto_not_as_set(self):
+        with self.assertRaisesRegex(OffsetError, "not the value that was set"):
+            self.check("steps_skewed.log", latch_delvto={"skew": 0.03})
+
+
+class SimulationTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="wursense_offset_")
+        self.addCleanup(self.folder.cleanup)
+
+    def environment(self, name, **options):
+        path = Path(self.folder.name) / name
+        path.mkdir()
+        return bench_environment(path, **options)
+
+    def test_one_sided_delvto_flips_sign(self):
+        # Mdown gates see the input 1:1, so +20 mV of threshold on SAOUT needs -20 mV in, on SAOUTB +20 mV
+        env = self.environment("flip")
+        offsets = offset.measure([("dn", "column_pair_balanced"), ("dnb", "column_pair_balanced")], env,
+                                 shifts=[Shift("dn", "n", "SAOUT", "SAOUTB", 0.020, offset.FINGERS),
+                                         Shift("dnb", "n", "SAOUTB", "SAOUT", 0.020, offset.FINGERS)])
+        self.assertLess(offsets["dn"], 0)
+        self.assertGreater(offsets["dnb"], 0)
+        for tag in offsets:
+            self.assertAlmostEqual(abs(offsets[tag]), 20.0, delta=5.0, msg=tag)
+
+    def test_sae_held_low(self):
+        # SAE rises long after the last read, so the tail never turns on
+        env = self.environment("sae")
+        with self.assertRaisesRegex(OffsetError, "did not resolve"):
+            offset.measure(offset.SKEWED, env, timing=offset.Timing(sae_lag_ps=1e9))
+
+    def test_offset_outside_bracket(self):
+        env = self.environment("bracket")
+        with self.assertRaisesRegex(OffsetError, "outside the bracket"):
+            offset.measure([("bal", "column_pair_balanced")], env,
+                           shifts=[Shift("bal", "n", "SAOUT", "SAOUTB", 0.250)])
+
+    def test_flat_column_pair_as_extracted(self):
+        flat = self.environment("flat", extra=[CASES / "column_pair_flat.spice"])
+        result = run_command("skewed", flat)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(len(lines), 1, result.stdout)
+        name, value = (word.strip() for word in lines[0].split("="))
+        self.assertEqual(name, "offset_mv")
+
+        deck = (Path(flat["SIGNOFF_DIR"]) / offset.DECK).read_text()
+        self.assertNotIn(str(offset.CELL_FILES["column_pair"]), deck)
+
+        hierarchical = offset.measure_skewed(self.environment("hierarchical"))
+        self.assertAlmostEqual(float(value), hierarchical["offset_mv"], delta=0.5)
+
+    def test_command_fails_without_buffer(self):
+        env = self.environment("nobuffer", buffer=False)
+        result = run_command("skewed", env)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn(offset.BUFFER, result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,97 @@
+"""Access schedules of the pattern and powerdown benches, shared by the stimulus writer and the measurements."""
+from dataclasses import dataclass, field
+
+PERIOD_NS = 10.0
+WORDS = 16
+BITS = 16
+INPUT_DELAY_NS = 1.0
+PD_RELEASE_NS = 2.0
+RESET_RELEASE_NS = 3.0
+
+
+@dataclass
+class Access:
+    edge: int
+    write: bool
+    address: int
+    data: int
+
+
+@dataclass
+class Schedule:
+    name: str
+    edges: list
+    accesses: list
+    end_ns: float
+    pd_high: list = field(default_factory=list)
+    discharge: list = field(default_factory=list)
+    idle_inputs: tuple = (0, 0, 0, 0)
+    wake_inputs: tuple = None
+    current_window: tuple = None
+    pd_release_ns: float = None
+
+    def reads(self):
+        return [access for access in self.accesses if not access.write]
+
+    def access_at(self, edge):
+        for access in self.accesses:
+            if access.edge == edge:
+                return access
+        return None
+
+
+def checkerboard(word):
+    return 0x5555 if word % 2 == 0 else 0xAAAA
+
+
+def address_word(word):
+    """{~A, A, ~A, A}: every word differs from every other."""
+    nibble = word & 0xF
+    inverse = ~word & 0xF
+    return (inverse << 12) | (nibble << 8) | (inverse << 4) | nibble
+
+
+def pattern():
+    edges = [PERIOD_NS * (index + 1) for index in range(65)]
+    accesses = []
+    for word in range(WORDS):
+        accesses.append(Access(1 + word, True, word, checkerboard(word)))
+        accesses.append(Access(17 + word, False, word, checkerboard(word)))
+        accesses.append(Access(33 + word, True, word, ~checkerboard(word) & 0xFFFF))
+        accesses.append(Access(49 + word, False, word, ~checkerboard(word) & 0xFFFF))
+    accesses.sort(key=lambda access: access.edge)
+    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS)
+
+
+POWERDOWN_WORD = 5
+WAKE_ADDRESS = 9
+STOP_NS = 40.0
+
+
+def powerdown():
+    edges = [PERIOD_NS * (index + 1) for index in range(19)]
+    edges += [PERIOD_NS * (index + 1) + STOP_NS for index in range(19, 46)]
+    data = {word: address_word(word) for word in range(WORDS)}
+    accesses = [Access(1 + word, True, word, data[word]) for word in range(WORDS)]
+    # one more write on the edge that first samples PD high
+    data[POWERDOWN_WORD] = ~data[POWERDOWN_WORD] & 0xFFFF
+    accesses.append(Access(17, True, POWERDOWN_WORD, data[POWERDOWN_WORD]))
+    order = [POWERDOWN_WORD] + [word for word in range(WORDS) if word != POWERDOWN_WORD]
+    for offset, word in enumerate(order):
+        accesses.append(Access(30 + offset, False, word, data[word]))
+    release = edges[28] + PD_RELEASE_NS
+    return Schedule(
+        "powerdown",
+        edges,
+        accesses,
+        edges[45] + PERIOD_NS,
+        pd_high=[(edges[16] + INPUT_DELAY_NS, release)],
+        discharge=[(edges[18] + 6.0, edges[18] + 36.0)],
+        # a write of zeros to word 9 held through power-down and wake-up, which must be ignored
+        wake_inputs=(1, 1, WAKE_ADDRESS, 0x0000),
+        current_window=(edges[23], edges[28]),
+        pd_release_ns=release,
+    )
+
+
+SCHEDULES = {"pattern": pattern, "powerdown": powerdown}
