@@ -58,6 +58,7 @@ unit:
 
 signoff: views
 	signoff run $(CONFIG)
+	$(PYTHON) scripts/cpu_report.py build/signoff/sram16x16
 
 test: unit signoff
 

@@ -82,4 +82,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waveforms.dat $traces
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc

@@ -16,7 +16,8 @@ XDUT clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .include fixture.spice
 
 * Bench only: VDDP decays in milliseconds at the cold corners, far beyond this run, so it is
-* discharged while the clock is stopped and the wake-up starts from a periphery near 0 V.
+* discharged while the clock is stopped. It is released before the current is measured and settles
+* where the leakage of header and periphery holds it, as after a long power-down.
 XBDIS dis_s 0 0 vdrv vdrv dis sky130_fd_sc_hd__buf_2
 XMDIS xdut.vddp dis 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

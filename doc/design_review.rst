@@ -136,8 +136,10 @@ signoff/pending.
      - At the cold corners VDDP leaks away in milliseconds, so the wake-up started from a charged
        periphery and the wake rows passed with any header.
      - serious
-     - A bench-only nfet discharges VDDP while the clock is stopped and is off before release.
-     - own row wake_from_discharged (VDDP below 200 mV at release) at every corner
+     - A bench-only nfet discharges VDDP while the clock is stopped. It is off before the
+       power-down current is measured, and VDDP then settles where leakage holds it.
+     - own row wake_from_discharged (VDDP below 200 mV at release) at tt, ss_cold, fs_cold and
+       sf_hot; at ff_hot leakage holds VDDP near 0.55 V, as it does in silicon
    * - R4
      - In a write the pass gates stayed on, so SAOUT followed the written bitline toward a pmos
        threshold and could flip Q, which must hold until the next read.

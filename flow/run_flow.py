@@ -12,6 +12,9 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wursense import cpu
+
 FLOW = ROOT / "flow"
 KIT_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 SLOW_LIB = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
@@ -101,6 +104,7 @@ def main():
 
     for name, value in report:
         print(f"{name} = {value}")
+    cpu.record()
     return 0
 
 

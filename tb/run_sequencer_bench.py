@@ -10,6 +10,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wursense import cpu
+
 SOURCES = [ROOT / "tb" / "sequencer_tb.sv", ROOT / "rtl" / "sequencer.sv"]
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 RESULT = re.compile(r"^RESULT failures=(\d+) unknown_outputs=(\d+)$", re.MULTILINE)
@@ -100,6 +103,7 @@ def report(models, work):
     # Only Icarus keeps X and Z, so it alone counts unknown outputs
     print(f"failures = {icarus_failures + verilator_failures}")
     print(f"unknown_outputs = {unknown}")
+    cpu.record()
     return 0
 
 

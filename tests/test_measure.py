@@ -392,11 +392,14 @@ class FixtureVectorTest(unittest.TestCase):
                 self.assertIn(vector(name), written)
 
 
-class PatternFiguresTest(unittest.TestCase):
+class FiguresCase(unittest.TestCase):
+    """A synthetic run of one schedule, and the same run with some of its attributes changed."""
+
+    schedule_of = None
 
     @classmethod
     def setUpClass(cls):
-        cls.schedule = pattern()
+        cls.schedule = cls.schedule_of()
         cls.clean = Synthetic(cls.schedule).figures()
 
     def run_with(self, **faults):
@@ -404,6 +407,11 @@ class PatternFiguresTest(unittest.TestCase):
         for name, value in faults.items():
             setattr(synthetic, name, value)
         return synthetic.figures()
+
+
+class PatternFiguresTest(FiguresCase):
+
+    schedule_of = staticmethod(pattern)
 
     def window_ns(self, edge):
         return self.schedule.edges[edge] + PERIOD_NS - 0.5 - (self.schedule.edges[edge] + CLOCK_LAG_NS)
@@ -515,18 +523,9 @@ class PatternFiguresTest(unittest.TestCase):
             pattern_figures(wave, self.schedule, VDD)
 
 
-class PowerdownFiguresTest(unittest.TestCase):
+class PowerdownFiguresTest(FiguresCase):
 
-    @classmethod
-    def setUpClass(cls):
-        cls.schedule = powerdown()
-        cls.clean = Synthetic(cls.schedule).figures()
-
-    def run_with(self, **faults):
-        synthetic = Synthetic(self.schedule)
-        for name, value in faults.items():
-            setattr(synthetic, name, value)
-        return synthetic.figures()
+    schedule_of = staticmethod(powerdown)
 
     def test_clean_run(self):
         self.assertAlmostEqual(self.clean["pd_current_ua"], 1e6 * PD_CURRENT, places=4)

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from wursense import netlist
+from wursense import cpu, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL_FILES = {
@@ -532,6 +532,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    cpu.record()
     return 0
 
 

@@ -86,6 +86,7 @@ def powerdown():
         accesses,
         edges[45] + PERIOD_NS,
         pd_high=[(edges[16] + INPUT_DELAY_NS, release)],
+        # VDDP is discharged while the clock is stopped and then left to settle where leakage holds it
         discharge=[(edges[18] + 6.0, edges[18] + 36.0)],
         # a write of zeros to word 9 held through power-down and wake-up, which must be ignored
         wake_inputs=(1, 1, WAKE_ADDRESS, 0x0000),

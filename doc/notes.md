@@ -28,3 +28,27 @@ macro decks, and the .spiceinit in every folder where ngspice runs by hand.
 In the macro decks, `v(xdut.xcp$n.xsa0.saout)` inside a foreach loop is read as the variable
 `$n.xsa0.saout`, because ngspice takes the dot as part of a variable name. The probes of the
 sense-amplifier nodes are written out pair by pair in benches/fixture.spice instead.
+
+## Power-down current over the limit with VDDP held at 0 V
+
+One version of the powerdown bench kept its discharge nfet on until 1 ns before release, so that
+every corner woke from 0 V. At ff_hot the supply current in power-down then read 36.9 uA against
+the 30 uA limit, where the same macro read 24.2 uA with VDDP left alone. The bench was wrong, not
+the header: with VDDP pinned at 0 V the header leaks at its full drain voltage into the bench's own
+nfet, while in a long power-down VDDP settles near 0.55 V at ff_hot, where the header's leakage
+equals the periphery's. The discharge now ends before the clock restarts, and VDDP settles on its
+own before the current window. The slowest wake-up from 0 V is still shown at ss_cold, where VDDP
+stays below 40 mV.
+
+## Bitline split larger than planned
+
+The plan expected a split of 150 to 400 mV at SAE, from a cell that discharges its bitline at about
+2 mV/ps. A 6T cell of minimum pass gates on this kit discharges a 15 to 20 fF bitline at 6 to
+9 mV/ps at tt, and the replica chain needs two gate delays from its detector to SAISO, so the
+bitlines have split by more than a volt when the amplifiers are isolated. The pmos pass gates
+cannot follow the falling line that far, and the latch nodes differ by 430 to 670 mV just before
+SAE, which is the figure that split_mv reports. Reading works at every
+corner with a large margin, at the cost of read power (0.61 mW at tt) and about a nanosecond of the
+wordline pulse. A detector that drives SAISO in one stage, and a replica wordline loaded like a
+real one, would bring the split toward the plan's range; that is left for the tuning of the
+replica.
