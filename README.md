@@ -44,44 +44,69 @@ SystemVerilog, synthesised to kit cells with Yosys.
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet), with estimated wire loads, and from
-`signoff run signoff/sram16x16.toml` on commit 2a4c7f1. Mismatch rows use 40 fixed-seed samples.
-The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
-passives), ff_hot (ff, 1.98 V, 125 C, low passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf,
-1.98 V, 125 C).
+Every figure below is from one CI run: `.ci/run` in a fresh clone of commit 02d87fc, with an empty
+HOME, on 2026-12-23, which ends SIGNOFF OPEN. No block is drawn yet, so the analog figures are from
+the schematic with estimated wire loads. Mismatch rows use 40 fixed-seed samples. The corners are
+tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C, low
+passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf, 1.98 V, 125 C).
+
+| Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|---|
+| function_typical, bits wrong | 0 | schematic | 0 | | | | |
+| function, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| access_time, ns | at most 4.0 | schematic | 1.469 | 2.402 | 1.163 | 1.855 | 1.300 |
+| access_time_typical, ns (stretch) | at most 2.5 | schematic | 1.469 | | | | |
+| read_power, mW | at most 1.2 | schematic | 0.606 | | | | |
+| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | schematic | 576.6 | 426.1 | 669.3 | 491.9 | 645.1 |
+| split over offset spec (goal) | at least 1.2 | schematic | 9.39 | 8.13 | 10.17 | 9.54 | 9.13 |
+| offset_mean_CORNER, mV | -80 to 0 | schematic | -27.26 | -20.57 | -29.77 | -18.60 | -35.67 |
+| offset_sigma_CORNER, mV | at most 13.1 | schematic | 5.60 | 5.22 | 5.91 | 5.40 | 5.74 |
+| offset spec, abs(mean) + 6.1 sigma, mV (goal) | at most 80 (60, stretch) | schematic | 61.4 | 52.4 | 65.8 | 51.5 | 70.7 |
+| aged_skew_mean and sigma, mV | recorded | schematic | 2.70, 5.65 | | | | |
+| aged_balanced_mean and sigma, mV | recorded | schematic | 30.32, 5.71 | | | | |
+| aged improvement, 1 - skewed spec / balanced spec (goal) | at least 0.15 | schematic | 0.429 | | | | |
+| powerdown_current, uA | at most 30 | schematic | 1.51 | 1.23 | 24.16 | 1.33 | 2.88 |
+| powerdown_data, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| wake_time, ns | at most 20 | schematic | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
+| wake_bitlines, mV | at most 20 | schematic | 0 | 0.006 | 0.41 | 0 | 0.025 |
+| wake_read, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| model_mean_CORNER, mV, and the model error (goal) | within 3 mV | model | not built | not built | not built | not built | not built |
+| sequencer_bench, failures | 0 | RTL | 0 | | | | |
+| sequencer_reset, unknown outputs | 0 | RTL | 0 | | | | |
+| flow_setup, ns | at least 0 | stock flow | 3.179 | | | | |
+| flow_hold, ns | at least 0 | stock flow | 0.118 | | | | |
+| flow_violations | 0 | stock flow | 0 | | | | |
+
+The stretch limit of 60 mV on the offset spec is missed at tt, ff_hot and sf_hot. The aged rows
+give both amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the skewed
+spec is 37.2 mV against 65.1 mV for the balanced amplifier. At time zero the balanced amplifier has
+a mean of 0.30 mV and a sigma of 5.68 mV at tt. The sequencer's flow rows are timed over the slow
+and fast Liberty corners with a 5% derate. The model's rows have no figure, because the model is
+not built; they and every other open item stand in signoff/pending.
+
+The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| function, bits wrong | 0 | 0 | 0 | 0 | 0 | 0 |
-| clock to data out, ns | at most 4.0 (2.5 at tt, stretch) | 1.469 | 2.402 | 1.163 | 1.855 | 1.300 |
-| read power at 100 MHz, mW | at most 1.2 | 0.606 | | | | |
-| split at SAE, smaller of bitlines and latch nodes, mV | at least 1.2 times the offset spec | 576.6 | 426.1 | 669.3 | 491.9 | 645.1 |
-| split over offset spec | at least 1.2 | 9.39 | 8.13 | 10.17 | 9.54 | 9.13 |
-| skewed offset mean, mV | -80 to 0 | -27.26 | -20.57 | -29.77 | -18.60 | -35.67 |
-| skewed offset sigma, mV | at most 13.1 | 5.60 | 5.22 | 5.91 | 5.40 | 5.74 |
-| skewed offset spec, mV | at most 80 (60, stretch) | 61.4 | 52.4 | 65.8 | 51.5 | 70.7 |
-| power-down current, uA | at most 30 | 1.51 | 1.23 | 24.16 | 1.33 | 2.88 |
-| power-down data, bits wrong | 0 | 0 | 0 | 0 | 0 | 0 |
-| release to READY, ns | at most 20 | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
-| bitlines below VDD at READY, mV | at most 20 | 0 | 0.006 | 0.41 | 0 | 0.025 |
-| first read after READY, bits wrong | 0 | 0 | 0 | 0 | 0 | 0 |
+| output_hold: bits of Q that change during writes after a read | 0 | 0 | 0 | 0 | 0 | 0 |
+| isolation_first: SAISO ahead of SAE, ps | at least 0 | 53.6 | 86.7 | 44.5 | 76.7 | 53.2 |
+| wake_from_discharged: VDDP at release, mV | at most 200 | 47.0 | 33.8 | (0.55 V, not held) | 42.3 | 123.1 |
 
-The bitline droop at READY was measured in that run but not accepted by signoff, which took the
-sub-millivolt figure for one that lacks its unit's prefix; the bench now says that it is printed
-in mV. The stretch limit of 60 mV on the offset spec is missed at tt, ff_hot and sf_hot.
+CPU minutes of each bench in that run, from the records that each run leaves (scripts/cpu_report.py,
+printed at the end of the run). The whole run took 73 CPU minutes and 12 minutes on 8 cores; on 2 cores that is about 40 minutes.
 
-Aged comparison at tt, both amplifiers with one mismatch draw and 30 mV on the pair that a read-1
-stresses (40 samples): the skewed amplifier has a mean of 2.70 mV and a sigma of 5.65 mV, a spec of
-37.2 mV; the balanced one has 30.32 mV and 5.71 mV, a spec of 65.1 mV. The skewed spec is 42.9%
-below the balanced one, against at least 15%. At time zero the balanced amplifier has a mean of
-0.30 mV and a sigma of 5.68 mV at tt.
-
-The sequencer passes its self-checking bench in Icarus and Verilator with no failure and no
-unknown output after reset, and the stock OpenROAD flow routes it with no violation, with 3.179 ns
-of setup slack and 0.118 ns of hold slack over the slow and fast Liberty corners with a 5% derate.
-
-The model's agreement rows have no figure yet, because the model is not built. Everything that is
-not met or not built stands in signoff/pending.
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| pattern | 5 | 35.7 |
+| powerdown | 5 | 22.0 |
+| offset | 200 | 9.1 |
+| aged | 40 | 2.6 |
+| balanced | 40 | 1.5 |
+| seqflow | 1 | 1.3 |
+| sequencer | 1 | 0.2 |
+| fault skew_on_saoutb (offset) | 40 | 1.9 |
+| fault ready_early (sequencer) | 1 | 0.2 |
+| all | 333 | 74.5 |
 
 ## Using it
 
