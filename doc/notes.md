@@ -42,13 +42,13 @@ stays below 40 mV.
 
 ## Bitline split larger than planned
 
-The plan expected a split of 150 to 400 mV at SAE, from a cell that discharges its bitline at about
-2 mV/ps. A 6T cell of minimum pass gates on this kit discharges a 15 to 20 fF bitline at 6 to
-9 mV/ps at tt, and the replica chain needs two gate delays from its detector to SAISO, so the
-bitlines have split by more than a volt when the amplifiers are isolated. The pmos pass gates
-cannot follow the falling line that far, and the latch nodes differ by 430 to 670 mV just before
-SAE, which is the figure that split_mv reports. Reading works at every
-corner with a large margin, at the cost of read power (0.61 mW at tt) and about a nanosecond of the
-wordline pulse. A detector that drives SAISO in one stage, and a replica wordline loaded like a
-real one, would bring the split toward the plan's range; that is left for the tuning of the
-replica.
+"Architecture of the skewed-sense 16x16 SRAM" (section Read and write) expects a split of 150 to
+400 mV at SAE, from a cell that discharges its bitline at about 2 mV/ps. A 6T cell of minimum pass
+gates on this kit discharges a 15 to 20 fF bitline at 6 to 9 mV/ps at tt, and the replica chain
+needs two gate delays from its detector to SAISO, so the bitlines have split by more than a volt
+when the amplifiers are isolated. The pmos pass gates cannot follow the falling line that far, and
+the latch nodes differ by 430 to 670 mV just before SAE, which is the figure that split_mv reports.
+Reading works at every corner with a large margin, at the cost of read power (0.61 mW at tt) and
+about a nanosecond of the wordline pulse. A detector that drives SAISO in one stage, and a replica
+wordline loaded like a real one, would bring the split toward that range; that is left for the
+tuning of the replica.
