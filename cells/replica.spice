@@ -25,7 +25,7 @@ XMPRE RBL PCH_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XDEQ RBL VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDWD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDPASS RBL VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CRBL RBL VSS 4f
+CRBL RBL VSS {4e-15*sw_fox_cap}
 
 * detector, trips near VDD/2
 XDETP DET RBL VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -35,11 +35,14 @@ XDETN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XNO1 NO1 DET VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
 XNO2 NO2 SAE NO1 VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28
 XNO3 NSAISO WISO NO2 VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
-XNN1 NSAISO DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* DET's pull-down is the one that starts a read, so it is three times the others
+XNN1 NSAISO DET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNN2 NSAISO SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XNN3 NSAISO WISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* drives 32 pass-gate pfets and the SAISO wire, about 80 fF
-XSIP SAISO NSAISO VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drives 32 pass-gate pfets and the SAISO wire, about 80 fF. Sized so that SAISO passes 0.8 VDD
+* before SAE reaches 0.2 VDD, when the tails start to conduct; at half that width the pass gates
+* were still on for the first 60 to 90 ps of regeneration.
+XSIP SAISO NSAISO VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSIN SAISO NSAISO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two-stage delay from DET to SAE, so the pass gates are off before the tails turn on

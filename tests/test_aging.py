@@ -117,7 +117,8 @@ class AgingRunTest(unittest.TestCase):
 
     def test_offsets(self):
         # one draw for both amplifiers, so they differ by the built-in skew alone
-        self.assertEqual(set(self.figures), {"skewed_mv", "balanced_mv"})
+        self.assertEqual(set(self.figures), {"skewed_mv", "balanced_mv", "sae_edge_ps", "saiso_lag_ps",
+                                             "isolation_lead_ps"})
         self.assertAlmostEqual(self.figures["balanced_mv"] - self.figures["skewed_mv"], 28.0, delta=8.0)
 
 

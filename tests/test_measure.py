@@ -29,6 +29,10 @@ ACCESS_NS = 1.5
 SAISO_NS = 0.8
 SAE_NS = 1.0
 SAE_FIFTH_NS = 0.94
+# a SAISO step passes 0.8 VDD 30 ps after its midpoint; SAE rises from a tenth to half of VDD in 80 ps
+SAISO_HIGH_AFTER_NS = 0.03
+SAE_EDGE_NS = 0.08
+ISOLATION_LEAD_NS = SAE_FIFTH_NS - SAISO_NS - SAISO_HIGH_AFTER_NS
 BITLINE_SPLIT = 0.3
 LATCH_SPLIT = 0.45
 
@@ -421,7 +425,9 @@ class PatternFiguresTest(FiguresCase):
         self.assertEqual(self.clean["hold_errors"], 0)
         self.assertAlmostEqual(self.clean["tck_dout_ns"], ACCESS_NS, places=4)
         self.assertAlmostEqual(self.clean["split_mv"], 1e3 * BITLINE_SPLIT, places=2)
-        self.assertAlmostEqual(self.clean["isolation_lead_ps"], 1e3 * (SAE_NS - SAISO_NS), places=2)
+        self.assertAlmostEqual(self.clean["isolation_lead_ps"], 1e3 * ISOLATION_LEAD_NS, places=2)
+        self.assertAlmostEqual(self.clean["sae_edge_ps"], 1e3 * SAE_EDGE_NS, places=2)
+        self.assertAlmostEqual(self.clean["saiso_lag_ps"], 1e3 * (SAE_NS - SAISO_NS), places=2)
         self.assertAlmostEqual(self.clean["read_power_mw"], 1e3 * VDD * READ_CURRENT, places=5)
 
     def test_one_wrong_bit_counts_one(self):
@@ -488,12 +494,26 @@ class PatternFiguresTest(FiguresCase):
                     self.assertAlmostEqual(figures["split_mv"], -250.0, places=2)
 
     def test_isolation_lead(self):
-        first, last = first_read(self.schedule), last_read(self.schedule)
-        for edge in (first, last):
+        # the smallest lead of the timed reads, SAE at 0.2 VDD after SAISO at 0.8 VDD
+        first, second = self.schedule.timed
+        for edge, other in ((first, second), (second, first)):
             with self.subTest(edge=edge):
-                lead = self.run_with(saiso={edge: SAE_NS - 0.1, first + 1: SAE_NS - 0.15})["isolation_lead_ps"]
-                self.assertAlmostEqual(lead, 100.0, places=2)
-        self.assertAlmostEqual(self.run_with(saiso={last: SAE_NS + 0.1})["isolation_lead_ps"], -100.0, places=2)
+                lead = self.run_with(saiso={edge: SAE_NS - 0.1, other: SAE_NS - 0.15})["isolation_lead_ps"]
+                self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS - 0.1) - SAISO_HIGH_AFTER_NS), places=2)
+        lead = self.run_with(saiso={second: SAE_NS + 0.1})["isolation_lead_ps"]
+        self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS + 0.1) - SAISO_HIGH_AFTER_NS), places=2)
+        self.assertLess(lead, 0)
+
+    def test_sense_timing_from_the_timed_reads_only(self):
+        figures = self.run_with(saiso={last_read(self.schedule): SAE_NS + 0.1})
+        self.assertAlmostEqual(figures["isolation_lead_ps"], 1e3 * ISOLATION_LEAD_NS, places=2)
+        self.assertAlmostEqual(figures["saiso_lag_ps"], 1e3 * (SAE_NS - SAISO_NS), places=2)
+
+    def test_saiso_lag_is_the_mean_of_the_timed_reads(self):
+        for edge in self.schedule.timed:
+            with self.subTest(edge=edge):
+                lag = self.run_with(saiso={edge: SAISO_NS - 0.2})["saiso_lag_ps"]
+                self.assertAlmostEqual(lag, 1e3 * (SAE_NS - SAISO_NS + 0.2 / 2), places=2)
 
     def test_read_power_counts_the_read_cycles_only(self):
         self.assertAlmostEqual(self.run_with(read_current=2.0 * READ_CURRENT)["read_power_mw"],
@@ -624,7 +644,8 @@ class CommandLineTest(unittest.TestCase):
         self.assertEqual(figures["hold_errors"], 0)
         self.assertAlmostEqual(figures["tck_dout_ns"], ACCESS_NS, places=4)
         self.assertAlmostEqual(figures["split_mv"], 1e3 * BITLINE_SPLIT, places=2)
-        self.assertAlmostEqual(figures["isolation_lead_ps"], 1e3 * (SAE_NS - SAISO_NS), places=2)
+        self.assertAlmostEqual(figures["isolation_lead_ps"], 1e3 * ISOLATION_LEAD_NS, places=2)
+        self.assertAlmostEqual(figures["sae_edge_ps"], 1e3 * SAE_EDGE_NS, places=2)
         self.assertAlmostEqual(figures["read_power_mw"], 1e3 * VDD * READ_CURRENT, places=5)
 
     def test_powerdown_file_in_the_signoff_folder(self):
@@ -669,7 +690,7 @@ def pwl_sources(path):
         if match is None:
             raise AssertionError(f"not a PWL source: {line}")
         signal, node, body = match.groups()
-        if node != f"{signal.lower()}_s":
+        if node != (f"{signal.lower()}_s" if signal != "TICK" else "tick"):
             raise AssertionError(f"V{signal} drives {node}")
         tokens = body.split()
         points = []
@@ -795,6 +816,19 @@ class StimulusTest(unittest.TestCase):
         self.assertNotIn("DIS", self.sources["pattern"])
         for name in self.schedules:
             self.assertEqual(transitions(self.sources[name]["RST_N"]), [(3.0, 3.2, 1)])
+
+    def test_breakpoints_over_the_timed_reads(self):
+        # 20 ps steps from 0.6 to 3.2 ns after the edges of the two timed reads, all at 0 V
+        schedule = self.schedules["pattern"]
+        ticks = self.sources["pattern"]["TICK"]
+        self.assertEqual({level for _, level in ticks}, {0})
+        times = [time for time, _ in ticks[1:]]
+        self.assertEqual(len(times), 2 * 131)
+        for index, edge in zip(schedule.timed, (times[0], times[131])):
+            self.assertAlmostEqual(edge, schedule.edges[index] + 0.6)
+        self.assertAlmostEqual(times[130], schedule.edges[schedule.timed[0]] + 3.2)
+        self.assertAlmostEqual(times[1] - times[0], 0.02)
+        self.assertNotIn("TICK", self.sources["powerdown"])
 
     def test_command_line(self):
         with tempfile.TemporaryDirectory(prefix="wursense_stimulus_") as folder, \

@@ -12,7 +12,9 @@ from wursense.offset import OffsetError, Shift
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-LEAF_CELLS = ["precharge", "write_driver", "sense_amp", "sense_amp_balanced"]
+LEAF_CELLS = ["precharge", "write_driver", "sense_amp", "sense_amp_balanced", "replica", "output_latch", "control"]
+# the kit cells of the control block, which hangs one gate on SAE
+CONTROL_KIT_CELLS = ["and2b_1", "and3_1", "and3b_1", "buf_2", "buf_8", "clkbuf_4", "clkbuf_8", "dlxbn_1", "dlxtn_1"]
 KIT_INCLUDES = [
     "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
@@ -41,9 +43,9 @@ def bench_environment(folder, seed=1, mismatch=False, extra=(), buffer=True):
     (folder / "header.spice").write_text("\n".join(header) + "\n")
 
     cells = [(ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS]
-    if buffer:
-        library = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-        cells.append(netlist.subcircuit_text(library.read_text(), offset.BUFFER))
+    library = (pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").read_text()
+    kit = [f"sky130_fd_sc_hd__{name}" for name in CONTROL_KIT_CELLS] + ([offset.BUFFER] if buffer else [])
+    cells += [netlist.subcircuit_text(library, name) for name in kit]
     cells += [Path(path).read_text() for path in extra]
     (folder / "cells.spice").write_text("\n".join(cells))
 
@@ -117,6 +119,68 @@ class StepLogTest(unittest.TestCase):
             self.check("steps_skewed.log", latch_delvto={"skew": 0.03})
 
 
+class TimingLogTest(unittest.TestCase):
+
+    def check(self, name):
+        return offset.check_timing((CASES / name).read_text(), 3.5)
+
+    def test_known_crossings(self):
+        # SAE at 750.5, 766.5 and 822.9 ps; SAISO at 699.8 and 714.1 ps
+        edges = self.check("timing.log")
+        self.assertAlmostEqual(edges["sae_edge_ps"], 72.433, places=3)
+        self.assertAlmostEqual(edges["saiso_lag_ps"], 123.194, places=3)
+        self.assertAlmostEqual(edges["isolation_lead_ps"], 52.371, places=3)
+
+    def test_crossings_out_of_order(self):
+        with self.assertRaisesRegex(OffsetError, "out of order"):
+            self.check("timing_reversed.log")
+
+    def test_short_and_garbled_logs(self):
+        for name in ("timing_short.log", "timing_garbled.log"):
+            with self.subTest(name=name), self.assertRaisesRegex(OffsetError, "timing.log"):
+                self.check(name)
+
+    def test_missing_log(self):
+        with self.assertRaisesRegex(OffsetError, "wrote no"):
+            offset.read_log(CASES / "timing_missing.log")
+
+    def test_crossing_after_the_run(self):
+        with self.assertRaisesRegex(OffsetError, "outside the run"):
+            offset.check_timing((CASES / "timing.log").read_text(), 0.8)
+
+
+class SenseLoadTest(unittest.TestCase):
+    """The gates that SAISO and SAE drive in the macro beyond the slices of a testbench."""
+
+    @classmethod
+    def setUpClass(cls):
+        texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS + ["column_pair", "column_pair_balanced"]]
+        kit = (pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").read_text()
+        texts += [netlist.subcircuit_text(kit, f"sky130_fd_sc_hd__{name}") for name in CONTROL_KIT_CELLS]
+        cls.library = netlist.read_subcircuits("\n".join(texts))
+
+    def loads(self, cells):
+        return offset.sense_loads(self.library, offset.plan(self.library, cells).slices)
+
+    def test_one_slice_stands_for_seven_column_pairs(self):
+        # per column pair two tails on SAE and four pass gates on SAISO, then the output latch's
+        # two gates and the control block's one input on SAE
+        load = self.loads(offset.SKEWED)
+        nets = [net for _, net in load.devices]
+        self.assertEqual(nets.count("SAE"), 7 * 2 + 2 + 2)
+        self.assertEqual(nets.count("SAISO"), 7 * 4)
+        self.assertEqual(sorted(name for name, *_ in load.capacitors), ["CSAE", "CSAISO"])
+
+    def test_two_slices_leave_six(self):
+        nets = [net for _, net in self.loads(offset.AGED).devices]
+        self.assertEqual(nets.count("SAISO"), 6 * 4)
+
+    def test_block_missing_from_the_netlist(self):
+        library = {name: cell for name, cell in self.library.items() if name != "output_latch"}
+        with self.assertRaisesRegex(OffsetError, "output_latch"):
+            offset.sense_loads(library, offset.plan(library, offset.SKEWED).slices)
+
+
 class SimulationTest(unittest.TestCase):
 
     def setUp(self):
@@ -131,7 +195,7 @@ class SimulationTest(unittest.TestCase):
     def test_one_sided_delvto_flips_sign(self):
         # Mdown gates see the input 1:1, so +20 mV of threshold on SAOUT needs -20 mV in, on SAOUTB +20 mV
         env = self.environment("flip")
-        offsets = offset.measure([("dn", "column_pair_balanced"), ("dnb", "column_pair_balanced")], env,
+        offsets, _ = offset.measure([("dn", "column_pair_balanced"), ("dnb", "column_pair_balanced")], env,
                                  shifts=[Shift("dn", "n", "SAOUT", "SAOUTB", 0.020, offset.FINGERS),
                                          Shift("dnb", "n", "SAOUTB", "SAOUT", 0.020, offset.FINGERS)])
         self.assertLess(offsets["dn"], 0)
@@ -140,10 +204,10 @@ class SimulationTest(unittest.TestCase):
             self.assertAlmostEqual(abs(offsets[tag]), 20.0, delta=5.0, msg=tag)
 
     def test_sae_held_low(self):
-        # SAE rises long after the last read, so the tail never turns on
+        # the replica's wordline rises long after the last read, so SAE never turns the tail on
         env = self.environment("sae")
         with self.assertRaisesRegex(OffsetError, "did not resolve"):
-            offset.measure(offset.SKEWED, env, timing=offset.Timing(sae_lag_ps=1e9))
+            offset.measure(offset.SKEWED, env, timing=offset.Timing(wordline_ns=1e6))
 
     def test_offset_outside_bracket(self):
         env = self.environment("bracket")
@@ -155,10 +219,9 @@ class SimulationTest(unittest.TestCase):
         flat = self.environment("flat", extra=[CASES / "column_pair_flat.spice"])
         result = run_command("skewed", flat)
         self.assertEqual(result.returncode, 0, result.stderr)
-        lines = result.stdout.splitlines()
-        self.assertEqual(len(lines), 1, result.stdout)
-        name, value = (word.strip() for word in lines[0].split("="))
-        self.assertEqual(name, "offset_mv")
+        printed = dict((word.strip() for word in line.split("=")) for line in result.stdout.splitlines())
+        self.assertEqual(sorted(printed), ["isolation_lead_ps", "offset_mv", "sae_edge_ps", "saiso_lag_ps"])
+        value = printed["offset_mv"]
 
         deck = (Path(flat["SIGNOFF_DIR"]) / offset.DECK).read_text()
         self.assertNotIn(str(offset.CELL_FILES["column_pair"]), deck)

@@ -16,6 +16,9 @@ COLUMNS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.5
 # the tail starts to conduct near Vtn, so the latch split is taken as SAE passes a fifth of VDD
 SAE_START_SHARE = 0.2
+# SAE's edge runs from a tenth to half of VDD; the pass gates count as off once SAISO passes 0.8 VDD
+SAE_EDGE_SHARE = 0.1
+SAISO_OFF_SHARE = 0.8
 
 
 class MeasureError(Exception):
@@ -99,8 +102,10 @@ def read_results(wave, schedule, vdd, reads):
 
         sae = wave.crossing("sae", vdd / 2, True, clock, sample)
         start = wave.crossing("sae", SAE_START_SHARE * vdd, True, clock, sample)
+        edge = wave.crossing("sae", SAE_EDGE_SHARE * vdd, True, clock, sample)
         isolation = wave.crossing("saiso", vdd / 2, True, clock, sample)
-        if sae is None or start is None or isolation is None:
+        isolated = wave.crossing("saiso", SAISO_OFF_SHARE * vdd, True, clock, sample)
+        if None in (sae, start, edge, isolation, isolated):
             raise MeasureError(f"SAE or SAISO did not rise in the read at edge {access.edge}")
         split = None
         for column in range(COLUMNS):
@@ -115,7 +120,9 @@ def read_results(wave, schedule, vdd, reads):
                 "errors": _errors(after, access.data),
                 "access_ns": access_ns,
                 "split_v": split,
-                "isolation_lead_s": sae - isolation,
+                "isolation_lead_s": start - isolated,
+                "sae_edge_s": sae - edge,
+                "saiso_lag_s": sae - isolation,
             }
         )
     return results
@@ -142,6 +149,10 @@ def check_clock(wave, schedule, vdd):
 def pattern_figures(wave, schedule, vdd):
     check_clock(wave, schedule, vdd)
     reads = read_results(wave, schedule, vdd, schedule.reads())
+    # sense timing from the reads that the stimulus resolves finely
+    timed = [r for r in reads if r["edge"] in schedule.timed]
+    if not timed:
+        raise MeasureError("the schedule has no timed read")
     windows = [(schedule.edges[r["edge"]] * NS, (schedule.edges[r["edge"]] + PERIOD_NS) * NS) for r in reads]
     current = sum(wave.average("isup", start, stop) for start, stop in windows) / len(windows)
     return {
@@ -149,7 +160,9 @@ def pattern_figures(wave, schedule, vdd):
         "hold_errors": hold_errors(wave, schedule, vdd),
         "tck_dout_ns": max(r["access_ns"] for r in reads),
         "split_mv": 1e3 * min(r["split_v"] for r in reads),
-        "isolation_lead_ps": 1e12 * min(r["isolation_lead_s"] for r in reads),
+        "isolation_lead_ps": 1e12 * min(r["isolation_lead_s"] for r in timed),
+        "sae_edge_ps": 1e12 * sum(r["sae_edge_s"] for r in timed) / len(timed),
+        "saiso_lag_ps": 1e12 * sum(r["saiso_lag_s"] for r in timed) / len(timed),
         "read_power_mw": 1e3 * vdd * current,
     }
 

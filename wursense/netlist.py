@@ -165,6 +165,23 @@ def read_subcircuits(text, origin="netlist"):
     return subcircuits
 
 
+def capacitors(text, name):
+    """(name, node, node, value) of every capacitor of one .subckt, value as written."""
+    found, inside = [], False
+    for line in logical_lines(text):
+        tokens = line.split()
+        card = tokens[0].lower()
+        if card == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == name.lower()
+        elif card == ".ends":
+            inside = False
+        elif inside and card[0] == "c":
+            if len(tokens) < 4:
+                raise NetlistError(f"capacitor {tokens[0]} of {name} needs two nodes and a value")
+            found.append((tokens[0].upper(), tokens[1].upper(), tokens[2].upper(), " ".join(tokens[3:])))
+    return found
+
+
 def subcircuit_text(text, name):
     """The lines of one .subckt of a library file, such as a cell of the kit."""
     lines, inside = [], False

@@ -15,7 +15,12 @@ CELL_FILES = {
     "column_pair": ROOT / "cells" / "column_pair.spice",
     "column_pair_balanced": ROOT / "cells" / "column_pair_balanced.spice",
 }
+MACRO_FILE = ROOT / "cells" / "sram16x16.spice"
+MACRO = "sram16x16"
 BUFFER = "sky130_fd_sc_hd__buf_4"
+TIMER = "replica"
+COLUMN_PAIRS = ("column_pair", "column_pair_balanced")
+SENSE_NETS = ("SAISO", "SAE")
 
 BRACKET_MV = 160.0
 RESOLUTION_MV = 0.2
@@ -34,6 +39,7 @@ CODE_V = BRACKET_MV / HALF_CODES / 1000.0
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 DECK = "offset.sp"
 STEP_LOG = "steps.log"
+TIMING_LOG = "timing.log"
 DELVTO_LOG = "delvto.log"
 NGSPICE_LOG = "ngspice.log"
 NGSPICE_TROUBLE = re.compile(r"error|failed|not available|no such|too small|singular|transient op",
@@ -46,10 +52,11 @@ class OffsetError(Exception):
 
 @dataclass
 class Timing:
-    iso_ns: float = 0.1
-    sae_lag_ps: float = 120.0
+    """Edges of the replica's precharge and wordline, which start its own SAISO and SAE."""
+    precharge_ns: float = 0.2
+    wordline_ns: float = 0.4
     edge_ps: float = 50.0
-    read_ns: tuple = (2.5, 10.0, 30.0)
+    read_ns: tuple = (3.5, 10.0, 30.0)
     step_ps: float = 10.0
 
 
@@ -77,9 +84,9 @@ def aging_shifts(tag):
 class Slice:
     """One column pair of the testbench, instance X<tag>, whose column 0 is measured."""
 
-    SHARED = {"PCH_B": "pch_b", "WEN": "wen", "VDDP": "vddp", "VSS": "0",
+    SHARED = {"PCH_B": "pch_b", "WEN": "wen", "VDDP": "vddp", "VSS": "0", "SAISO": "saiso", "SAE": "sae",
               "D0": "vddp", "D1": "vddp", "DB0": "0", "DB1": "0"}
-    OWN = ("BL0", "BLB0", "BL1", "BLB1", "SAISO", "SAE", "OUT0", "OUTB0", "OUT1", "OUTB1")
+    OWN = ("BL0", "BLB0", "BL1", "BLB1", "OUT0", "OUTB0", "OUT1", "OUTB1")
 
     def __init__(self, tag, cell, library):
         self.tag = tag
@@ -118,29 +125,103 @@ def read_library(netlist_path, cells):
         if cell not in library:
             includes.append(CELL_FILES[cell])
             library.update(netlist.read_subcircuits(CELL_FILES[cell].read_text(), str(CELL_FILES[cell])))
-    if BUFFER not in library:
-        raise OffsetError(f"{netlist_path} has no {BUFFER}")
+    for name in (BUFFER, TIMER):
+        if name not in library:
+            raise OffsetError(f"{netlist_path} has no {name}")
     return library, includes
+
+
+@dataclass
+class Load:
+    """What the macro hangs on SAISO and SAE besides the amplifiers under test."""
+    devices: list
+    capacitors: list
+
+
+def sense_loads(library, slices, macro_text=None):
+    """Copies of every gate that SAISO and SAE drive in the macro outside the slices, and their wires.
+
+    The column pairs that the testbench lacks are stood in for by the gates of the first slice.
+    Other blocks on those nets (output latch, control) must be in the library, or the load
+    would be short.
+    """
+    macro_text = macro_text if macro_text is not None else MACRO_FILE.read_text()
+    macro = netlist.read_subcircuits(macro_text, str(MACRO_FILE)).get(MACRO)
+    if macro is None:
+        raise OffsetError(f"{MACRO_FILE} has no subcircuit {MACRO}")
+
+    devices = []
+    pairs = [item for item in macro.instances if item.ref in COLUMN_PAIRS]
+    if len(pairs) < len(slices):
+        raise OffsetError(f"{MACRO} has {len(pairs)} column pairs and the testbench {len(slices)}")
+    stand_in = slices[0]
+    for _ in range(len(pairs) - len(slices)):
+        devices += [(device, net) for device in stand_in.devices for net in SENSE_NETS if device.gate == net]
+
+    for item in macro.instances:
+        nets = set(item.nodes) & set(SENSE_NETS)
+        if not nets or item.ref in COLUMN_PAIRS or item.ref == TIMER:
+            continue
+        if item.ref not in library:
+            raise OffsetError(f"{item.ref}, which {MACRO} hangs on {' and '.join(sorted(nets))}, "
+                              "is not in the testbench's netlist")
+        ports = dict(zip(library[item.ref].ports, item.nodes))
+        devices += [(device, ports[device.gate]) for device in netlist.flatten(library, item.ref)
+                    if ports.get(device.gate) in nets]
+
+    capacitors = [line for line in netlist.capacitors(macro_text, MACRO)
+                  if {line[1], line[2]} & set(SENSE_NETS)]
+    return Load(devices, capacitors)
 
 
 # testbench
 
+def ports_line(name, library, cell, nodes):
+    missing = [port for port in library[cell].ports if port not in nodes]
+    if missing:
+        raise OffsetError(f"{cell} has a port {missing[0]} that the testbench does not drive")
+    return f"{name} {' '.join(nodes[port] for port in library[cell].ports)} {cell}"
+
+
 def buffer_line(name, library, source, output):
     nodes = {"A": source, "VGND": "0", "VNB": "0", "VPB": "vddp", "VPWR": "vddp", "X": output}
-    ports = library[BUFFER].ports
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise OffsetError(f"{BUFFER} has a port {missing[0]} that the testbench does not drive")
-    return f"{name} {' '.join(nodes[port] for port in ports)} {BUFFER}"
+    return ports_line(name, library, BUFFER, nodes)
 
 
-def deck_circuit(slices, library, header, netlist_path, includes, timing):
+def load_lines(load):
+    """Each load is the gate of a copy of the device, its channel on the rail of its well."""
+    lines = []
+    for index, (device, net) in enumerate(load.devices):
+        rail = "0" if device.polarity == "n" else "vddp"
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"XLOAD{index} {rail} {net.lower()} {rail} {rail} {device.ref} {params}")
+    for name, first, second, value in load.capacitors:
+        nodes = ["0" if node in netlist.GROUND_NETS or node == "VSS" else node.lower() for node in (first, second)]
+        lines.append(f"CLOAD_{name} {nodes[0]} {nodes[1]} {value}")
+    return lines
+
+
+def deck_circuit(slices, library, header, netlist_path, includes, timing, load):
     lines = [f"* sense amplifier offset, {' and '.join(item.cell for item in slices)}",
              f".include {header}", f".include {netlist_path}"]
     lines += [f".include {path}" for path in includes]
     lines += ["", "VSUPPLY vddp 0 {vdd}",
               buffer_line("XPCH", library, "vddp", "pch_b"),
               buffer_line("XWEN", library, "0", "wen")]
+
+    # The amplifiers get SAISO and SAE from a copy of the macro's replica column, whose RBL
+    # discharges once its wordline rises, so their edges are the macro's own.
+    start = timing.precharge_ns
+    rise = timing.wordline_ns
+    lines += ["", "* replica column and sense timing, loaded as in the macro",
+              f"VRPCH rpch_in 0 pwl(0 0 {start:g}n 0 {start + timing.edge_ps / 1000:g}n {{vdd}})",
+              buffer_line("XRPCH", library, "rpch_in", "rpch_b"),
+              f"VRWL rwl_in 0 pwl(0 0 {rise:g}n 0 {rise + timing.edge_ps / 1000:g}n {{vdd}})",
+              buffer_line("XRWL", library, "rwl_in", "rwl"),
+              ports_line("XREP", library, TIMER, {"RWL": "rwl", "PCH_B": "rpch_b", "WISO": "0",
+                                                   "SAISO": "saiso", "SAE": "sae", "VDD": "vddp",
+                                                   "VDDP": "vddp", "VSS": "0"})]
+    lines += load_lines(load)
 
     for item in slices:
         tag = item.tag
@@ -152,10 +233,6 @@ def deck_circuit(slices, library, header, netlist_path, includes, timing):
                 node = f"{tag}_{side}{column}"
                 lines += [f"R{node} {tag}_{side}src {node} {BITLINE_RESISTANCE}",
                           f"C{node} {node} 0 {BITLINE_CAPACITANCE}"]
-        for signal, delay_ns in (("saiso", timing.iso_ns), ("sae", timing.iso_ns + timing.sae_lag_ps / 1000)):
-            lines += [f"V{tag}{signal} {tag}_{signal}_in 0 pulse(0 {{vdd}} {delay_ns:g}n "
-                      f"{timing.edge_ps:g}p {timing.edge_ps:g}p 1u 2u)",
-                      buffer_line(f"X{tag}{signal}", library, f"{tag}_{signal}_in", f"{tag}_{signal}")]
         lines.append(f"X{tag} {' '.join(item.node(port) for port in item.ports)} {item.cell}")
     return lines
 
@@ -233,9 +310,27 @@ def control_bracket_end(slices, timing, code, wrong):
     return lines
 
 
+# crossings of the sense timing, as shares of the supply
+TIMING_POINTS = (("sae", 0.1), ("sae", 0.2), ("sae", 0.5), ("saiso", 0.5), ("saiso", 0.8))
+
+
+def control_timing():
+    """SAISO and SAE crossings of the last simulation, logged once."""
+    lines = []
+    names = []
+    for net, share in TIMING_POINTS:
+        name = f"{net}_{round(share * 100)}"
+        names.append(name)
+        lines += [f"let level = {share!r} * @vsupply[dc]",
+                  f"meas tran {name} when v({net})=$&level rise=1"]
+    lines.append(f'echo "timing {" ".join("$&" + name for name in names)}" > {TIMING_LOG}')
+    return lines
+
+
 def control_bisection(slices, timing):
     lines = ["", "* bracket ends", "set step = 0", "set bracket = 1"]
     lines += control_bracket_end(slices, timing, -HALF_CODES, ">")
+    lines += ["if $bracket = 1"] + control_timing() + ["end"]
     lines += control_bracket_end(slices, timing, HALF_CODES, "<")
 
     lines += ["", "* bisection", "if $bracket = 1"]
@@ -256,7 +351,7 @@ def control_bisection(slices, timing):
 
 def write_deck(path, circuit, slices, twins, targets, timing):
     lines = circuit + ["", ".control", "set numdgt=12",
-                       "save " + " ".join(f"{item.tag}_out0 {item.tag}_outb0" for item in slices),
+                       "save sae saiso " + " ".join(f"{item.tag}_out0 {item.tag}_outb0" for item in slices),
                        "let supply = @vsupply[dc]", f'echo "supply $&supply" > {STEP_LOG}']
     lines += control_delvto(twins, targets)
     lines += control_bisection(slices, timing)
@@ -416,6 +511,23 @@ def check_steps(text, tags, vdd, latch_delvto=None):
     return offsets
 
 
+def check_timing(text, read_ns):
+    """SAE's 10 to 50% edge, SAISO to SAE at their midpoints, and SAE at 0.2 VDD after SAISO at 0.8 VDD, in ps."""
+    lines = text.splitlines()
+    words = lines[0].split() if len(lines) == 1 else []
+    if len(words) != 1 + len(TIMING_POINTS) or words[0] != "timing":
+        raise OffsetError(f"{TIMING_LOG} is not one line of {len(TIMING_POINTS)} crossings: {text!r}")
+    try:
+        sae_10, sae_20, sae_50, saiso_50, saiso_80 = (float(word) for word in words[1:])
+    except ValueError:
+        raise OffsetError(f"{TIMING_LOG} is not understood: {text!r}") from None
+    if not 0 < sae_10 < sae_20 < sae_50 < read_ns * 1e-9 or not 0 < saiso_50 < saiso_80 < read_ns * 1e-9:
+        raise OffsetError(f"SAISO and SAE crossings out of order or outside the run: {text!r}")
+    return {"sae_edge_ps": (sae_50 - sae_10) * 1e12,
+            "saiso_lag_ps": (sae_50 - saiso_50) * 1e12,
+            "isolation_lead_ps": (sae_20 - saiso_80) * 1e12}
+
+
 # run
 
 def environment(env):
@@ -429,7 +541,7 @@ def environment(env):
 
 
 def run_ngspice(folder, deck):
-    for name in (STEP_LOG, DELVTO_LOG, NGSPICE_LOG):
+    for name in (STEP_LOG, TIMING_LOG, DELVTO_LOG, NGSPICE_LOG):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     with open(folder / NGSPICE_LOG, "w") as log:
@@ -484,22 +596,39 @@ def plan(library, cells, shifts=(), copy_draw=False):
     return Plan(slices, twins, targets)
 
 
+class Testbench:
+    """The slices, loads and netlist of one testbench, which a search may simulate many times."""
+
+    def __init__(self, cells, env, shifts=(), copy_draw=False, timing=None):
+        self.timing = timing or Timing()
+        self.header, self.netlist, self.folder, self.vdd = environment(env)
+        self.library, self.includes = read_library(self.netlist, [cell for _, cell in cells])
+        self.plan = plan(self.library, cells, shifts, copy_draw)
+        self.load = sense_loads(self.library, self.plan.slices)
+
+    def run(self, folder=None, targets=()):
+        """Offsets in mV by tag and the sense timing, with targets shifted on top of the plan's."""
+        folder = Path(folder or self.folder)
+        bench = self.plan
+        targets = bench.targets + list(targets)
+        folder.mkdir(parents=True, exist_ok=True)
+        circuit = deck_circuit(bench.slices, self.library, self.header, self.netlist, self.includes,
+                               self.timing, self.load)
+        write_deck(folder / DECK, circuit, bench.slices, bench.twins, targets, self.timing)
+        run_ngspice(folder, folder / DECK)
+
+        latch_delvto = None
+        if bench.twins or targets:
+            latch_delvto = check_delvto(read_log(folder / DELVTO_LOG), bench.twins, targets)
+        offsets = check_steps(read_log(folder / STEP_LOG), [item.tag for item in bench.slices], self.vdd,
+                              latch_delvto)
+        edges = check_timing(read_log(folder / TIMING_LOG), max(self.timing.read_ns))
+        return offsets, edges
+
+
 def measure(cells, env, shifts=(), copy_draw=False, timing=None):
-    """Offsets in mV of the column 0 amplifier of each column pair, by tag."""
-    timing = timing or Timing()
-    header, netlist_path, folder, vdd = environment(env)
-    library, includes = read_library(netlist_path, [cell for _, cell in cells])
-    bench = plan(library, cells, shifts, copy_draw)
-
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit = deck_circuit(bench.slices, library, header, netlist_path, includes, timing)
-    write_deck(folder / DECK, circuit, bench.slices, bench.twins, bench.targets, timing)
-    run_ngspice(folder, folder / DECK)
-
-    latch_delvto = None
-    if bench.twins or bench.targets:
-        latch_delvto = check_delvto(read_log(folder / DELVTO_LOG), bench.twins, bench.targets)
-    return check_steps(read_log(folder / STEP_LOG), [item.tag for item in bench.slices], vdd, latch_delvto)
+    """Offsets in mV of the column 0 amplifier of each column pair, by tag, and the sense timing."""
+    return Testbench(cells, env, shifts, copy_draw, timing).run()
 
 
 SKEWED = [("skew", "column_pair")]
@@ -508,16 +637,18 @@ AGED = [("skew", "column_pair"), ("bal", "column_pair_balanced")]
 
 
 def measure_skewed(env):
-    return {"offset_mv": measure(SKEWED, env)["skew"]}
+    offsets, edges = measure(SKEWED, env)
+    return {"offset_mv": offsets["skew"], **edges}
 
 
 def measure_balanced(env):
-    return {"offset_mv": measure(BALANCED, env)["bal"]}
+    offsets, edges = measure(BALANCED, env)
+    return {"offset_mv": offsets["bal"], **edges}
 
 
 def measure_aged(env):
-    offsets = measure(AGED, env, shifts=aging_shifts("skew") + aging_shifts("bal"), copy_draw=True)
-    return {"skewed_mv": offsets["skew"], "balanced_mv": offsets["bal"]}
+    offsets, edges = measure(AGED, env, shifts=aging_shifts("skew") + aging_shifts("bal"), copy_draw=True)
+    return {"skewed_mv": offsets["skew"], "balanced_mv": offsets["bal"], **edges}
 
 
 def main(argv):

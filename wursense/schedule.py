@@ -29,6 +29,7 @@ class Schedule:
     wake_inputs: tuple = None
     current_window: tuple = None
     pd_release_ns: float = None
+    timed: tuple = ()
 
     def reads(self):
         return [access for access in self.accesses if not access.write]
@@ -60,7 +61,8 @@ def pattern():
         accesses.append(Access(33 + word, True, word, ~checkerboard(word) & 0xFFFF))
         accesses.append(Access(49 + word, False, word, ~checkerboard(word) & 0xFFFF))
     accesses.sort(key=lambda access: access.edge)
-    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS)
+    # the first read of each checkerboard, whose SAISO and SAE edges are resolved finely
+    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS, timed=(17, 18))
 
 
 POWERDOWN_WORD = 5

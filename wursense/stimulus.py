@@ -63,6 +63,20 @@ def _in_powerdown(schedule, edge):
 
 
 EDGE_NS = 0.2
+# The transient steps 30 to 70 ps across an 80 ps SAE edge, too coarse to measure it, so a source
+# of breakpoints alone forces 20 ps steps over the sense timing of the timed reads.
+TICK_NS = 0.02
+TICK_WINDOW_NS = (0.6, 3.2)
+
+
+def ticks(schedule):
+    """Breakpoint times in ns over the sense window of every timed read."""
+    times = []
+    low, high = TICK_WINDOW_NS
+    for index in schedule.timed:
+        edge = schedule.edges[index]
+        times += [round(edge + low + step * TICK_NS, 6) for step in range(round((high - low) / TICK_NS) + 1)]
+    return times
 
 
 def write(schedule, path):
@@ -87,6 +101,8 @@ def write(schedule, path):
             continue
         body = " ".join(f"{time:g}n " + ("{vdd}" if value else "0") for time, value in points[signal])
         lines.append(f"V{signal} {signal.lower()}_s 0 pwl({body})")
+    if schedule.timed:
+        lines.append("VTICK tick 0 pwl(0n 0 " + " ".join(f"{time:g}n 0" for time in ticks(schedule)) + ")")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
