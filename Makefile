@@ -32,26 +32,56 @@ update-views: views
 	cp build/views/array.spice build/views/sequencer.spice cells/
 	cp build/views/pattern_stimulus.spice build/views/powerdown_stimulus.spice benches/
 
-# checkerboard and its inverse at tt, 1.8 V, 27 C; prints the access time among the figures
+# Runs of the targets below go under OUT. JOBS is the number of cores they use at once, one
+# ngspice thread each; SAMPLES is the mismatch samples of make mc (CI keeps 40).
+OUT ?= build/make
+JOBS ?= 2
+SAMPLES ?= 200
+CROSSINGS := characterise/crossings.toml
+SWEEP := ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_high_cold ff_hot \
+	fs_cold sf_hot ff_hot_high_passives ss_cold_low_passives
+
 typical: views
-	$(SIM) pattern --corner tt --out build/make/typical
+	@echo "make typical: writes a checkerboard and its inverse into the 16 words and reads them back,"
+	@echo "one word a cycle at 100 MHz, at tt, 1.8 V, 27 C, on the schematic with estimated wire loads."
+	@echo "It is one ngspice run of about 6 minutes; signoff's rows go to $(OUT)/typical.log."
+	@rm -rf $(OUT)/typical && mkdir -p $(OUT)
+	@status=0; $(SIM) pattern --corner tt -j 1 --out $(OUT)/typical > $(OUT)/typical.log 2>&1 || status=$$?; \
+	  [ $$status -eq 0 ] || echo "signoff sim ended with status $$status: a row missed or the run failed, see $(OUT)/typical.log"; \
+	  $(PYTHON) -m wursense.corners access $(OUT)/typical tt || status=1; exit $$status
 
-# the same at the four other corners, then power-down, retention and wake-up at every corner
+# pattern, then powerdown, at each corner of the sweep, JOBS corners at once
 corners: views
-	for corner in $(filter-out tt,$(CORNERS)); do $(SIM) pattern --corner $$corner --out build/make/pattern_$$corner || exit 1; done
-	for corner in $(CORNERS); do $(SIM) powerdown --corner $$corner --out build/make/powerdown_$$corner || exit 1; done
+	@rm -rf $(OUT)/corners
+	@$(MAKE) --no-print-directory -j $(JOBS) $(addprefix sweep-,$(SWEEP))
+	@$(PYTHON) -m wursense.corners table $(CROSSINGS) $(OUT)/corners $(SWEEP)
 
-# fixed-seed mismatch on the column slice, skewed at every corner and balanced at tt
+# Exit status 1 also means a missed row, so the sweep goes on and the table judges each run.
+sweep-%:
+	@mkdir -p $(OUT)/corners/$*
+	@for bench in pattern powerdown; do \
+	  echo "$$bench at $*"; status=0; \
+	  signoff sim $(CROSSINGS) $$bench --corner $* -j 1 --out $(OUT)/corners/$*/$$bench \
+	    > $(OUT)/corners/$*/$$bench.log 2>&1 || status=$$?; \
+	  echo $$status > $(OUT)/corners/$*/$$bench.status; \
+	done
+
+# fixed-seed mismatch on the column slice, skewed and balanced at every corner
 mc: views
-	for corner in $(CORNERS); do $(SIM) offset --corner $$corner --samples 40 --out build/make/mc_$$corner || exit 1; \
-	  $(PYTHON) -m wursense.offset_report build/make/mc_$$corner/spec/values.csv offset $$corner || exit 1; done
-	$(SIM) balanced --corner tt --samples 40 --out build/make/mc_balanced
-	$(PYTHON) -m wursense.offset_report build/make/mc_balanced/spec/values.csv balanced tt
+	@rm -rf $(OUT)/mc && mkdir -p $(OUT)/mc
+	@status=0; for corner in $(CORNERS); do for bench in offset balanced; do \
+	  echo "$$bench at $$corner, $(SAMPLES) samples"; \
+	  $(SIM) $$bench --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(OUT)/mc/$${bench}_$$corner \
+	    > $(OUT)/mc/$${bench}_$$corner.log 2>&1 || { status=1; echo "  signoff sim failed or missed a row, see $(OUT)/mc/$${bench}_$$corner.log"; }; \
+	done; done; \
+	$(PYTHON) -m wursense.offset_report mc --corners "$(CORNERS)" \
+	  $(foreach corner,$(CORNERS),$(OUT)/mc/offset_$(corner)/spec/values.csv $(OUT)/mc/balanced_$(corner)/spec/values.csv) \
+	  || status=1; exit $$status
 
 # both amplifiers aged by 30 mV on the pair that a read-1 stresses, at tt
 aging: views
-	$(SIM) aged --corner tt --samples 40 --out build/make/aging
-	$(PYTHON) -m wursense.offset_report build/make/aging/spec/values.csv aged tt
+	$(SIM) aged --corner tt --samples 40 -j $(JOBS) --out $(OUT)/aging
+	$(PYTHON) -m wursense.offset_report aged $(OUT)/aging/spec/values.csv
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -62,7 +92,19 @@ signoff: views
 
 test: unit signoff
 
-layout extract datasheet:
+# the drawn column pair core: build/layout/column_pair.gds and column_pair_balanced.gds
+layout:
+	$${PYTHON_EXE:-$(PYTHON)} layout/column_pair.py
+
+# Magic's netlists of the drawn core, as signoff simulates them
+extract: layout
+	signoff extract signoff/core.toml column_pair column_pair_balanced
+
+# a PNG of each drawn cell for doc/img
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -28,76 +28,76 @@ XARR BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
 
 * estimated wire loads: lines across the 16 columns (about 55 um), data and output lines along the column pairs
-CSAE SAE VSS 12f
-CSAISO SAISO VSS 12f
-CPCH PCH_B VSS 12f
-CWEN WEN VSS 12f
-CWLEN WLEN VSS 8f
-CCLKP CLKP VSS 10f
-CISO ISO_B VSS 12f
-CCLAMP CLAMP VSS 8f
-CDL0 DL0 VSS 3f
-CDLB0 DLB0 VSS 3f
-COUT0 OUT0 VSS 4f
-COUTB0 OUTB0 VSS 4f
-CDL1 DL1 VSS 3f
-CDLB1 DLB1 VSS 3f
-COUT1 OUT1 VSS 4f
-COUTB1 OUTB1 VSS 4f
-CDL2 DL2 VSS 3f
-CDLB2 DLB2 VSS 3f
-COUT2 OUT2 VSS 4f
-COUTB2 OUTB2 VSS 4f
-CDL3 DL3 VSS 3f
-CDLB3 DLB3 VSS 3f
-COUT3 OUT3 VSS 4f
-COUTB3 OUTB3 VSS 4f
-CDL4 DL4 VSS 3f
-CDLB4 DLB4 VSS 3f
-COUT4 OUT4 VSS 4f
-COUTB4 OUTB4 VSS 4f
-CDL5 DL5 VSS 3f
-CDLB5 DLB5 VSS 3f
-COUT5 OUT5 VSS 4f
-COUTB5 OUTB5 VSS 4f
-CDL6 DL6 VSS 3f
-CDLB6 DLB6 VSS 3f
-COUT6 OUT6 VSS 4f
-COUTB6 OUTB6 VSS 4f
-CDL7 DL7 VSS 3f
-CDLB7 DLB7 VSS 3f
-COUT7 OUT7 VSS 4f
-COUTB7 OUTB7 VSS 4f
-CDL8 DL8 VSS 3f
-CDLB8 DLB8 VSS 3f
-COUT8 OUT8 VSS 4f
-COUTB8 OUTB8 VSS 4f
-CDL9 DL9 VSS 3f
-CDLB9 DLB9 VSS 3f
-COUT9 OUT9 VSS 4f
-COUTB9 OUTB9 VSS 4f
-CDL10 DL10 VSS 3f
-CDLB10 DLB10 VSS 3f
-COUT10 OUT10 VSS 4f
-COUTB10 OUTB10 VSS 4f
-CDL11 DL11 VSS 3f
-CDLB11 DLB11 VSS 3f
-COUT11 OUT11 VSS 4f
-COUTB11 OUTB11 VSS 4f
-CDL12 DL12 VSS 3f
-CDLB12 DLB12 VSS 3f
-COUT12 OUT12 VSS 4f
-COUTB12 OUTB12 VSS 4f
-CDL13 DL13 VSS 3f
-CDLB13 DLB13 VSS 3f
-COUT13 OUT13 VSS 4f
-COUTB13 OUTB13 VSS 4f
-CDL14 DL14 VSS 3f
-CDLB14 DLB14 VSS 3f
-COUT14 OUT14 VSS 4f
-COUTB14 OUTB14 VSS 4f
-CDL15 DL15 VSS 3f
-CDLB15 DLB15 VSS 3f
-COUT15 OUT15 VSS 4f
-COUTB15 OUTB15 VSS 4f
+CSAE SAE VSS {12e-15*sw_fox_cap}
+CSAISO SAISO VSS {12e-15*sw_fox_cap}
+CPCH PCH_B VSS {12e-15*sw_fox_cap}
+CWEN WEN VSS {12e-15*sw_fox_cap}
+CWLEN WLEN VSS {8e-15*sw_fox_cap}
+CCLKP CLKP VSS {10e-15*sw_fox_cap}
+CISO ISO_B VSS {12e-15*sw_fox_cap}
+CCLAMP CLAMP VSS {8e-15*sw_fox_cap}
+CDL0 DL0 VSS {3e-15*sw_fox_cap}
+CDLB0 DLB0 VSS {3e-15*sw_fox_cap}
+COUT0 OUT0 VSS {4e-15*sw_fox_cap}
+COUTB0 OUTB0 VSS {4e-15*sw_fox_cap}
+CDL1 DL1 VSS {3e-15*sw_fox_cap}
+CDLB1 DLB1 VSS {3e-15*sw_fox_cap}
+COUT1 OUT1 VSS {4e-15*sw_fox_cap}
+COUTB1 OUTB1 VSS {4e-15*sw_fox_cap}
+CDL2 DL2 VSS {3e-15*sw_fox_cap}
+CDLB2 DLB2 VSS {3e-15*sw_fox_cap}
+COUT2 OUT2 VSS {4e-15*sw_fox_cap}
+COUTB2 OUTB2 VSS {4e-15*sw_fox_cap}
+CDL3 DL3 VSS {3e-15*sw_fox_cap}
+CDLB3 DLB3 VSS {3e-15*sw_fox_cap}
+COUT3 OUT3 VSS {4e-15*sw_fox_cap}
+COUTB3 OUTB3 VSS {4e-15*sw_fox_cap}
+CDL4 DL4 VSS {3e-15*sw_fox_cap}
+CDLB4 DLB4 VSS {3e-15*sw_fox_cap}
+COUT4 OUT4 VSS {4e-15*sw_fox_cap}
+COUTB4 OUTB4 VSS {4e-15*sw_fox_cap}
+CDL5 DL5 VSS {3e-15*sw_fox_cap}
+CDLB5 DLB5 VSS {3e-15*sw_fox_cap}
+COUT5 OUT5 VSS {4e-15*sw_fox_cap}
+COUTB5 OUTB5 VSS {4e-15*sw_fox_cap}
+CDL6 DL6 VSS {3e-15*sw_fox_cap}
+CDLB6 DLB6 VSS {3e-15*sw_fox_cap}
+COUT6 OUT6 VSS {4e-15*sw_fox_cap}
+COUTB6 OUTB6 VSS {4e-15*sw_fox_cap}
+CDL7 DL7 VSS {3e-15*sw_fox_cap}
+CDLB7 DLB7 VSS {3e-15*sw_fox_cap}
+COUT7 OUT7 VSS {4e-15*sw_fox_cap}
+COUTB7 OUTB7 VSS {4e-15*sw_fox_cap}
+CDL8 DL8 VSS {3e-15*sw_fox_cap}
+CDLB8 DLB8 VSS {3e-15*sw_fox_cap}
+COUT8 OUT8 VSS {4e-15*sw_fox_cap}
+COUTB8 OUTB8 VSS {4e-15*sw_fox_cap}
+CDL9 DL9 VSS {3e-15*sw_fox_cap}
+CDLB9 DLB9 VSS {3e-15*sw_fox_cap}
+COUT9 OUT9 VSS {4e-15*sw_fox_cap}
+COUTB9 OUTB9 VSS {4e-15*sw_fox_cap}
+CDL10 DL10 VSS {3e-15*sw_fox_cap}
+CDLB10 DLB10 VSS {3e-15*sw_fox_cap}
+COUT10 OUT10 VSS {4e-15*sw_fox_cap}
+COUTB10 OUTB10 VSS {4e-15*sw_fox_cap}
+CDL11 DL11 VSS {3e-15*sw_fox_cap}
+CDLB11 DLB11 VSS {3e-15*sw_fox_cap}
+COUT11 OUT11 VSS {4e-15*sw_fox_cap}
+COUTB11 OUTB11 VSS {4e-15*sw_fox_cap}
+CDL12 DL12 VSS {3e-15*sw_fox_cap}
+CDLB12 DLB12 VSS {3e-15*sw_fox_cap}
+COUT12 OUT12 VSS {4e-15*sw_fox_cap}
+COUTB12 OUTB12 VSS {4e-15*sw_fox_cap}
+CDL13 DL13 VSS {3e-15*sw_fox_cap}
+CDLB13 DLB13 VSS {3e-15*sw_fox_cap}
+COUT13 OUT13 VSS {4e-15*sw_fox_cap}
+COUTB13 OUTB13 VSS {4e-15*sw_fox_cap}
+CDL14 DL14 VSS {3e-15*sw_fox_cap}
+CDLB14 DLB14 VSS {3e-15*sw_fox_cap}
+COUT14 OUT14 VSS {4e-15*sw_fox_cap}
+COUTB14 OUTB14 VSS {4e-15*sw_fox_cap}
+CDL15 DL15 VSS {3e-15*sw_fox_cap}
+CDLB15 DLB15 VSS {3e-15*sw_fox_cap}
+COUT15 OUT15 VSS {4e-15*sw_fox_cap}
+COUTB15 OUTB15 VSS {4e-15*sw_fox_cap}
 .ends sram16x16

@@ -9,6 +9,11 @@ BITLINE_WIRE_FF = 4
 WORDLINE_WIRE_FF = 5
 
 
+def wire_load(femtofarads):
+    """sw_fox_cap is the kit's capacitance corner (1.0 nominal, 1.19 high, 0.81 low), set by the model header."""
+    return f"{{{femtofarads}e-15*sw_fox_cap}}"
+
+
 def main(path):
     bitlines = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
@@ -20,12 +25,12 @@ def main(path):
         for column in range(COLUMNS):
             lines.append(f"XC{row}_{column} BL{column} BLB{column} WL{row} VDD VSS bitcell")
     lines.append("")
-    lines.append("* estimated wire loads")
+    lines.append("* estimated wire loads, scaled by the kit's capacitance corner")
     for column in range(COLUMNS):
-        lines.append(f"CBL{column} BL{column} VSS {BITLINE_WIRE_FF}f")
-        lines.append(f"CBLB{column} BLB{column} VSS {BITLINE_WIRE_FF}f")
+        lines.append(f"CBL{column} BL{column} VSS {wire_load(BITLINE_WIRE_FF)}")
+        lines.append(f"CBLB{column} BLB{column} VSS {wire_load(BITLINE_WIRE_FF)}")
     for row in range(ROWS):
-        lines.append(f"CWL{row} WL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"CWL{row} WL{row} VSS {wire_load(WORDLINE_WIRE_FF)}")
     lines.append(".ends array")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
