@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ff_hot fs_cold sf_hot
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical corners mc aging test unit signoff views update-views layout extract datasheet clean
+.PHONY: all typical corners mc aging test unit signoff views update-views layout extract layout-png datasheet clean
 
 all: views
 
@@ -41,9 +41,9 @@ CROSSINGS := characterise/crossings.toml
 SWEEP := ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_high_cold ff_hot \
 	fs_cold sf_hot ff_hot_high_passives ss_cold_low_passives
 
-typical: views
+typical: views layout
 	@echo "make typical: writes a checkerboard and its inverse into the 16 words and reads them back,"
-	@echo "one word a cycle at 100 MHz, at tt, 1.8 V, 27 C, on the schematic with estimated wire loads."
+	@echo "one word a cycle at 100 MHz, at tt, 1.8 V, 27 C, with the column pairs as extracted from their layout."
 	@echo "It is one ngspice run of about 6 minutes; signoff's rows go to $(OUT)/typical.log."
 	@rm -rf $(OUT)/typical && mkdir -p $(OUT)
 	@status=0; $(SIM) pattern --corner tt -j 1 --out $(OUT)/typical > $(OUT)/typical.log 2>&1 || status=$$?; \
@@ -51,7 +51,7 @@ typical: views
 	  $(PYTHON) -m wursense.corners access $(OUT)/typical tt || status=1; exit $$status
 
 # pattern, then powerdown, at each corner of the sweep, JOBS corners at once
-corners: views
+corners: views layout
 	@rm -rf $(OUT)/corners
 	@$(MAKE) --no-print-directory -j $(JOBS) $(addprefix sweep-,$(SWEEP))
 	@$(PYTHON) -m wursense.corners table $(CROSSINGS) $(OUT)/corners $(SWEEP)
@@ -67,7 +67,7 @@ sweep-%:
 	done
 
 # fixed-seed mismatch on the column slice, skewed and balanced at every corner
-mc: views
+mc: views layout
 	@rm -rf $(OUT)/mc && mkdir -p $(OUT)/mc
 	@status=0; for corner in $(CORNERS); do for bench in offset balanced; do \
 	  echo "$$bench at $$corner, $(SAMPLES) samples"; \
@@ -79,14 +79,16 @@ mc: views
 	  || status=1; exit $$status
 
 # both amplifiers aged by 30 mV on the pair that a read-1 stresses, at tt
-aging: views
+aging: views layout
 	$(SIM) aged --corner tt --samples 40 -j $(JOBS) --out $(OUT)/aging
 	$(PYTHON) -m wursense.offset_report aged $(OUT)/aging/spec/values.csv
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: views
+# the drawn core first (DRC, LVS, extraction, its own read row), then the macro on its extraction
+signoff: views layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	$(PYTHON) scripts/cpu_report.py build/signoff/sram16x16
 

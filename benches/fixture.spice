@@ -63,20 +63,21 @@ CQ14 q14 0 10f
 XQL15 0 q15 0 0 vdrv vdrv qff15 sky130_fd_sc_hd__dfxtp_1
 CQ15 q15 0 10f
 
-* probes: saved, then written for python3 -m wursense.measure
+* probes: saved, then written for python3 -m wursense.measure. The latch nodes are named as in the
+* column pair's extraction (xsa0_saout), which signoff leaves unmapped below the macro's level.
 .control
 set traces = ( v(clk) v(pd) v(ready) v(vdd) i(vsup) v(xdut.sae) v(xdut.saiso) v(xdut.vddp) )
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set traces = ( $traces v(q$n) v(xdut.bl$n) v(xdut.blb$n) )
 end
-set traces = ( $traces v(xdut.xcp0.xsa0.saout) v(xdut.xcp0.xsa0.saoutb) v(xdut.xcp0.xsa1.saout) v(xdut.xcp0.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp1.xsa0.saout) v(xdut.xcp1.xsa0.saoutb) v(xdut.xcp1.xsa1.saout) v(xdut.xcp1.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp2.xsa0.saout) v(xdut.xcp2.xsa0.saoutb) v(xdut.xcp2.xsa1.saout) v(xdut.xcp2.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp3.xsa0.saout) v(xdut.xcp3.xsa0.saoutb) v(xdut.xcp3.xsa1.saout) v(xdut.xcp3.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp4.xsa0.saout) v(xdut.xcp4.xsa0.saoutb) v(xdut.xcp4.xsa1.saout) v(xdut.xcp4.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp5.xsa0.saout) v(xdut.xcp5.xsa0.saoutb) v(xdut.xcp5.xsa1.saout) v(xdut.xcp5.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp6.xsa0.saout) v(xdut.xcp6.xsa0.saoutb) v(xdut.xcp6.xsa1.saout) v(xdut.xcp6.xsa1.saoutb) )
-set traces = ( $traces v(xdut.xcp7.xsa0.saout) v(xdut.xcp7.xsa0.saoutb) v(xdut.xcp7.xsa1.saout) v(xdut.xcp7.xsa1.saoutb) )
+set traces = ( $traces v(xdut.xcp0.xsa0_saout) v(xdut.xcp0.xsa0_saoutb) v(xdut.xcp0.xsa1_saout) v(xdut.xcp0.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp1.xsa0_saout) v(xdut.xcp1.xsa0_saoutb) v(xdut.xcp1.xsa1_saout) v(xdut.xcp1.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp2.xsa0_saout) v(xdut.xcp2.xsa0_saoutb) v(xdut.xcp2.xsa1_saout) v(xdut.xcp2.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp3.xsa0_saout) v(xdut.xcp3.xsa0_saoutb) v(xdut.xcp3.xsa1_saout) v(xdut.xcp3.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp4.xsa0_saout) v(xdut.xcp4.xsa0_saoutb) v(xdut.xcp4.xsa1_saout) v(xdut.xcp4.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp5.xsa0_saout) v(xdut.xcp5.xsa0_saoutb) v(xdut.xcp5.xsa1_saout) v(xdut.xcp5.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp6.xsa0_saout) v(xdut.xcp6.xsa0_saoutb) v(xdut.xcp6.xsa1_saout) v(xdut.xcp6.xsa1_saoutb) )
+set traces = ( $traces v(xdut.xcp7.xsa0_saout) v(xdut.xcp7.xsa0_saoutb) v(xdut.xcp7.xsa1_saout) v(xdut.xcp7.xsa1_saoutb) )
 save $traces
 run
 set wr_singlescale

@@ -1,7 +1,6 @@
 * pattern: a checkerboard and its inverse written and read back, one word a cycle at 100 MHz
 .include ../cells/sram16x16.spice
 .include ../cells/array.spice
-.include ../cells/column_pair.spice
 
 * supplies: the macro through a small series resistance, the bench's drivers and loads apart
 VSUP vsup 0 {vdd}

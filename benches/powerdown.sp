@@ -1,7 +1,6 @@
 * powerdown: all 16 words written, power-down with a write on its first edge, wake-up, all 16 words read back
 .include ../cells/sram16x16.spice
 .include ../cells/array.spice
-.include ../cells/column_pair.spice
 
 * supplies: the macro through a small series resistance, the bench's drivers and loads apart
 VSUP vsup 0 {vdd}

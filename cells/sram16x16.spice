@@ -27,11 +27,15 @@ XCP7 BL14 BLB14 BL15 BLB15 PCH_B SAISO SAE WEN DL14 DLB14 DL15 DLB15 OUT14 OUTB1
 XARR BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
 
-* estimated wire loads: lines across the 16 columns (about 55 um), data and output lines along the column pairs
-CSAE SAE VSS {12e-15*sw_fox_cap}
-CSAISO SAISO VSS {12e-15*sw_fox_cap}
-CPCH PCH_B VSS {12e-15*sw_fox_cap}
-CWEN WEN VSS {12e-15*sw_fox_cap}
+* estimated wire loads, scaled by the kit's capacitance corner. SAE, SAISO, PCH_B and WEN run
+* across the 16 columns on rails drawn in the column pairs, whose extraction carries those 48 um;
+* what is left is the run from the control block to the core's edge, about 8 um of the 55 um
+* line (12 fF) that the schematic estimated. Data and output lines along the column pairs are
+* not drawn and keep their estimates.
+CSAE SAE VSS {2e-15*sw_fox_cap}
+CSAISO SAISO VSS {2e-15*sw_fox_cap}
+CPCH PCH_B VSS {2e-15*sw_fox_cap}
+CWEN WEN VSS {2e-15*sw_fox_cap}
 CWLEN WLEN VSS {8e-15*sw_fox_cap}
 CCLKP CLKP VSS {10e-15*sw_fox_cap}
 CISO ISO_B VSS {12e-15*sw_fox_cap}

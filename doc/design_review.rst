@@ -80,8 +80,10 @@ signoff/pending.
      - With 8 mV of sigma the ff_hot spec and the aged improvement sat within one standard error of
        their limits.
      - serious
-     - The latch pair is sized for about 6 mV of sigma (1.2 um2 a side for the nfets, 0.72 um2 for
-       the pfets), and the built-in offset sits near -27 mV at tt.
+     - The latch pair was first sized from a Pelgrom coefficient, and the kit's own draw showed
+       that sizing to be optimistic (L5). Mdown now has two 4 um by 0.5 um fingers a side, which the
+       kit draws at 2.63 mV a finger; Mdown carries 98% of the offset variance, so Mup's size does
+       not set the sigma. The built-in offset sits near -22 mV at tt.
      - offset bench, 40 samples at every corner; aged bench
    * - DR10
      - The model's own error had to stay under 0.5 mV for the 3 mV agreement to hold.
@@ -107,8 +109,9 @@ signoff/pending.
        conducts, which cuts the skew ratio and pulls the bitlines down.
      - moderate
      - SAISO, an earlier tap of the replica chain, turns the pass gates off, and SAE follows two
-       stages later. SAISO also falls only after SAE has fallen.
-     - pattern bench, row isolation_first at every corner
+       stages later. SAISO also falls only after SAE has fallen. The first landing checked this at
+       the 50% crossings only, which left the pass gates conducting into regeneration (L4).
+     - pattern bench, row isolation_first (SAE at 0.2 VDD after SAISO at 0.8 VDD) at every corner
    * - DR14
      - Setting delvto instead of adding to it erases the mismatch draw, and aging one finger gives
        half the shift.
@@ -152,3 +155,70 @@ signoff/pending.
      - moderate
      - The powerdown bench writes {~A, A, ~A, A} to word A and reads all 16 words back.
      - powerdown bench, powerdown_data
+
+Review of the first landing
+---------------------------
+
+The as-built first macro was reviewed from its netlists, its benches and short runs at tt, ff_hot
+and three crossings. Its cases, and what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The offset, balanced and aged benches drove SAE from a buffer that loaded two tails, so their
+       SAE rose four times faster than the macro's; that moved the skewed mean by 4 to 5 mV and the
+       aged improvement by 7 points.
+     - serious
+     - Each slice is driven through a copy of the replica column, loaded with copies of every gate
+       and wire that SAISO and SAE carry in the macro (design notes, "Offset benches with an SAE edge
+       four times the macro's").
+     - the slice and macro SAE edge and SAISO lag rows and their matching goals (within 10%) at
+       every corner; the offset rows at every corner
+   * - L2
+     - The 60 mV stretch and a 30% aged improvement could not both be met at a 5.7 mV sigma, and one
+       unit skew device moved the tt mean by about 9 mV.
+     - serious
+     - Mdown enlarged to two 4 um by 0.5 um fingers a side, found by a per-device sensitivity run to
+       carry 98% of the variance; three attempts are recorded in the design notes with the row that
+       binds.
+     - offset rows at every corner, the aged rows, and the attempts in the design notes
+   * - L3
+     - The passive corners changed nothing, because every estimated wire load was a fixed
+       capacitor.
+     - moderate
+     - The estimated wire loads scale with the kit's capacitance corner (sw_fox_cap); the extracted
+       core's capacitances stay fixed, as the corners document says.
+     - the corners document, where ff_hot with high passives is slower than ff_hot
+   * - L4
+     - isolation_first compared 50% crossings; when SAE passed 0.2 VDD, SAISO was only at 0.80 V
+       (tt) or 0.76 V (ff_hot), so the pass gates conducted for about 70 ps of regeneration, which
+       DR13 says cannot happen (0.3 mV on the mean).
+     - moderate
+     - The row now measures SAE at 0.2 VDD after SAISO at 0.8 VDD, and is met by a faster SAISO: the
+       replica's detector pull-down grew from 0.65 to 2 um and its SAISO driver from 4 to 10 um, at no
+       cost in access time.
+     - pattern bench, row isolation_first at every corner; the offset benches print the same lead
+   * - L5
+     - The sizing comments and the sigma budget took the Pelgrom coefficient for the kit's draw; a
+       2 um by 0.3 um finger draws 5.45 to 6.4 mV, not 4.3 mV.
+     - minor
+     - A draw bench gives the kit's sigma for each device size used, and every sizing comment
+       quotes it.
+     - characterise/draw.toml and characterise/sensitivity.toml, run by hand; the sizing comments
+       in the cells
+   * - L6
+     - make corners and make mc did less than the specification types.
+     - minor
+     - make corners runs the pattern and powerdown benches at the eight ss and ff crossings, fs_cold,
+       sf_hot and the two passive crossings, and prints one table with a pass or miss for each row;
+       make mc gives mean, sigma, spec and the 90% interval of sigma for both amplifiers at every
+       corner from 200 samples.
+     - tests/test_corners.py and tests/test_offset_report.py; the corners document and the README's
+       make mc table

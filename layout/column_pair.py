@@ -18,8 +18,8 @@ PASS_L = 0.15
 UP_W = 1.2
 UP_L = 0.3
 UP_FINGERS = 2
-DOWN_W = 2.0
-DOWN_L = 0.3
+DOWN_W = 4.0
+DOWN_L = 0.5
 DOWN_FINGERS = 2
 TAIL_W = 4.0
 TAIL_L = 0.15
@@ -181,6 +181,8 @@ class Amplifier:
         self.edge_line = 0.23
         self.outer_trunk = 1.315
         self.inner_trunk = 2.1
+        # left edge of the matched rows, set by the longer gate with the minimum shared source between the gates
+        self.left = self.axis - CENTRE / 2 - max(DOWN_L, UP_L) - REGION
         self.levels()
 
     def levels(self):
@@ -249,12 +251,13 @@ class Amplifier:
         pen.box("met1", 0, bottom + 0.2, self.edge_line, y["well"] - 0.1, mirror=True)
 
     def quad_row(self, pen, y0, width, length):
-        """One row of a cross-quad: drain, gate, shared source, gate, drain. Returns the x of the left drain
-        contact and of the left gate."""
-        axis = self.axis
-        left = axis - CENTRE / 2 - length - REGION
-        pen.strip(left, y0, width, [source(), gate(length), source(length=CENTRE), gate(length), source()])
-        return left + REGION / 2, axis - CENTRE / 2 - length / 2
+        """One row of a cross-quad: drain, gate, shared source, gate, drain. Every row starts at the same left
+        edge, so the drains and the inner gate edges line up whatever the row's gate length; the shared source
+        takes up the difference. Returns the x of the left drain contact and of the left gate."""
+        left = self.left
+        centre = 2 * (self.axis - left - REGION - length)
+        pen.strip(left, y0, width, [source(), gate(length), source(length=centre), gate(length), source()])
+        return left + REGION / 2, left + REGION + length / 2
 
     def latch(self, pen):
         y, axis = self.y, self.axis
@@ -269,21 +272,25 @@ class Amplifier:
         pen.box("li", axis - 0.085, y["tail"] + 0.3, axis + 0.085, y["down1"] + DOWN_W - 0.3)
         pen.box("li", axis - 0.085, y["up1"] + 0.3, axis + 0.085, y["tap_top"] + 0.2)
 
-        # gates: down1 and up1 share one poly through the well gap, down2 and up2 have their own pads
+        # gates: down1 and up1 share one poly through the well gap, down2 and up2 have their own pads; every pad
+        # sits where the longest gate has its centre, so the shared pad of down1 and up1 is a single contact
+        pad_x = self.left + REGION + max(DOWN_L, UP_L) / 2
+        pad_width = max(DOWN_L, UP_L)
         for name, pad, width, length in (("down1", "well_pad", DOWN_W, DOWN_L), ("up1", "well_pad", UP_W, UP_L),
                                          ("down2", "down2_pad", DOWN_W, DOWN_L), ("up2", "up2_pad", UP_W, UP_L)):
             gate_x = rows[name][1]
             low, high = sorted((y[pad], y[name] if y[pad] < y[name] else y[name] + width))
             pen.box("poly", gate_x - length / 2, low, gate_x + length / 2, high, mirror=True)
-            pen.pad(gate_x, y[pad], length, mirror=True)
+        for pad in ("well_pad", "down2_pad", "up2_pad"):
+            pen.pad(pad_x, y[pad], pad_width, mirror=True)
 
-        # dummies: one poly line a side beside every matched row, tied to VSS at the bottom band
-        for name, length in (("down1", DOWN_L), ("up1", UP_L)):
-            drain_x = rows[name][0]
-            right = drain_x - REGION / 2 - 0.075
-            top = y["up2"] + UP_W + ENDCAP
-            pen.box("poly", right - length, y["tail_pad"], right, top, mirror=True)
-        dummy_x = rows["down1"][0] - REGION / 2 - 0.075 - DOWN_L / 2
+        # dummies: one poly line a side beside every matched row, as long as that row's gates, tied to VSS at the
+        # bottom band; the Mdown part runs up to the well gap and the Mup part on from there
+        right = rows["down1"][0] - REGION / 2 - 0.075
+        top = y["up2"] + UP_W + ENDCAP
+        pen.box("poly", right - DOWN_L, y["tail_pad"], right, y["well_pad"], mirror=True)
+        pen.box("poly", right - UP_L, y["well_pad"], right, top, mirror=True)
+        dummy_x = right - DOWN_L / 2
         pen.pad(dummy_x, y["tail_pad"], DOWN_L, mirror=True)
         pen.box("li", dummy_x - 0.085, y["tap_bottom"] + 0.2, dummy_x + 0.085, y["tail_pad"], mirror=True)
 
@@ -297,7 +304,7 @@ class Amplifier:
         stub(drain, y["up1"] + UP_W / 2, inner)
         stub(drain, y["down2"] + DOWN_W / 2, outer)
         stub(drain, y["up2"] + UP_W / 2, outer)
-        gate_x = rows["down1"][1]
+        gate_x = pad_x
         stub(gate_x, y["down2_pad"], inner)
         stub(gate_x, y["up2_pad"], inner)
         stub(gate_x, y["well_pad"], outer)
@@ -369,7 +376,7 @@ class Amplifier:
         pen.box("poly", gate_x - INVERTER_L / 2, n_top - INVERTER_N_W, gate_x + INVERTER_L / 2, pad_y, mirror=True)
         pen.pad(gate_x, pad_y, mirror=True)
         # the stub runs on into the up1 drain contact, which is SAOUT as well
-        drain = self.axis - CENTRE / 2 - UP_L - REGION / 2 + 0.085
+        drain = self.left + REGION / 2 + 0.085
         pen.box("li", gate_x, pad_y - 0.085, drain, pad_y + 0.085, mirror=True)
         pen.mcon(inner, pad_y, mirror=True)
 

@@ -65,7 +65,7 @@ def vector(name):
     match = re.fullmatch(r"(saoutb?)(\d+)", name)
     if match:
         column = int(match.group(2))
-        return f"v(xdut.xcp{column // 2}.xsa{column % 2}.{match.group(1)})"
+        return f"v(xdut.xcp{column // 2}.xsa{column % 2}_{match.group(1)})"
     return f"v({name})"
 
 

@@ -175,6 +175,17 @@ class SenseLoadTest(unittest.TestCase):
         nets = [net for _, net in self.loads(offset.AGED).devices]
         self.assertEqual(nets.count("SAISO"), 6 * 4)
 
+    def test_stand_in_capacitors_from_the_slice_cell(self):
+        # an extracted cell's rail and couplings on SAE and SAISO are copied for every missing pair,
+        # a coupling to one of its own nets going to ground, one between SAE and SAISO kept
+        cell = (ROOT / "tests" / "cases" / "column_pair_extracted_caps.spice").read_text()
+        load = offset.sense_loads(self.library, offset.plan(self.library, offset.SKEWED).slices, cell_texts=[cell])
+        copies = [line for line in load.capacitors if line[0].startswith("CW")]
+        self.assertEqual(len(copies), 7 * 3)
+        self.assertIn(("CW1_6", "SAE", "0", "1.2e-16"), copies)
+        self.assertIn(("CW3_0", "SAE", "SAISO", "2e-17"), copies)
+        self.assertFalse(any("CW4" in line[0] for line in copies))
+
     def test_block_missing_from_the_netlist(self):
         library = {name: cell for name, cell in self.library.items() if name != "output_latch"}
         with self.assertRaisesRegex(OffsetError, "output_latch"):

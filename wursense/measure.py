@@ -35,7 +35,7 @@ def probe(name):
     for prefix in ("saoutb", "saout"):
         if name.startswith(prefix):
             column = int(name[len(prefix):])
-            return f"v(xdut.xcp{column // 2}.xsa{column % 2}.{prefix})"
+            return f"v(xdut.xcp{column // 2}.xsa{column % 2}_{prefix})"
     return f"v({name})"
 
 

@@ -138,12 +138,14 @@ class Load:
     capacitors: list
 
 
-def sense_loads(library, slices, macro_text=None):
+def sense_loads(library, slices, macro_text=None, cell_texts=()):
     """Copies of every gate that SAISO and SAE drive in the macro outside the slices, and their wires.
 
-    The column pairs that the testbench lacks are stood in for by the gates of the first slice.
-    Other blocks on those nets (output latch, control) must be in the library, or the load
-    would be short.
+    The column pairs that the testbench lacks are stood in for by the gates of the first slice,
+    and by its own capacitors on SAISO and SAE (an extracted cell's rails and couplings), whose
+    other plate goes to ground unless it is SAISO or SAE as well. cell_texts are the netlist
+    texts that may define the slice's cell. Other blocks on those nets (output latch, control)
+    must be in the library, or the load would be short.
     """
     macro_text = macro_text if macro_text is not None else MACRO_FILE.read_text()
     macro = netlist.read_subcircuits(macro_text, str(MACRO_FILE)).get(MACRO)
@@ -155,8 +157,16 @@ def sense_loads(library, slices, macro_text=None):
     if len(pairs) < len(slices):
         raise OffsetError(f"{MACRO} has {len(pairs)} column pairs and the testbench {len(slices)}")
     stand_in = slices[0]
-    for _ in range(len(pairs) - len(slices)):
+    missing = len(pairs) - len(slices)
+    for _ in range(missing):
         devices += [(device, net) for device in stand_in.devices for net in SENSE_NETS if device.gate == net]
+    own = [line for text in cell_texts for line in netlist.capacitors(text, stand_in.cell)
+           if {line[1], line[2]} & set(SENSE_NETS)]
+    stand_in_capacitors = []
+    for copy in range(missing):
+        for name, first, second, value in own:
+            nodes = [node if node in SENSE_NETS else "0" for node in (first, second)]
+            stand_in_capacitors.append((f"{name}_{copy}", nodes[0], nodes[1], value))
 
     for item in macro.instances:
         nets = set(item.nodes) & set(SENSE_NETS)
@@ -171,7 +181,7 @@ def sense_loads(library, slices, macro_text=None):
 
     capacitors = [line for line in netlist.capacitors(macro_text, MACRO)
                   if {line[1], line[2]} & set(SENSE_NETS)]
-    return Load(devices, capacitors)
+    return Load(devices, capacitors + stand_in_capacitors)
 
 
 # testbench
@@ -604,7 +614,8 @@ class Testbench:
         self.header, self.netlist, self.folder, self.vdd = environment(env)
         self.library, self.includes = read_library(self.netlist, [cell for _, cell in cells])
         self.plan = plan(self.library, cells, shifts, copy_draw)
-        self.load = sense_loads(self.library, self.plan.slices)
+        texts = [Path(self.netlist).read_text()] + [Path(path).read_text() for path in self.includes]
+        self.load = sense_loads(self.library, self.plan.slices, cell_texts=texts)
 
     def run(self, folder=None, targets=()):
         """Offsets in mV by tag and the sense timing, with targets shifted on top of the plan's."""

@@ -14,7 +14,7 @@ X8 OUT0 XSA0_SAOUTB VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.243
 X9 OUT0 XSA0_SAOUTB VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=420000u l=150000u
 X10 VSS SAE XSA1_TAIL VSS sky130_fd_pr__nfet_01v8
 + ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
-X11 XSA1_SAOUT XSA1_SAOUTB XSA1_TAIL VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2e+06u l=300000u
+X11 XSA1_SAOUT XSA1_SAOUTB XSA1_TAIL VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X12 OUTB0 XSA0_SAOUT VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
 X13 XWD0_MIDB D0 BLB0 VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.29 ps=2.58 w=1e+06u l=150000u
 X14 BL0 PCH_B VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
@@ -22,19 +22,19 @@ X15 OUT1 XSA1_SAOUTB VDDP VDDP sky130_fd_pr__pfet_01v8
 + ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=840000u l=150000u
 X16 VDDP XSA0_SAOUT XSA0_SAOUTB VDDP sky130_fd_pr__pfet_01v8 ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2 l=0.3
 X17 BLB1 D1 XWD1_MIDB VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.14 ps=1.28 w=1e+06u l=150000u
-X18 XSA0_SAOUT XSA0_SAOUTB XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.3
+X18 XSA0_SAOUT XSA0_SAOUTB XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X19 VDDP VDDP XSA1_SAOUT VDDP sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=420000u l=150000u
 X20 OUT1 XSA1_SAOUTB VSS VSS sky130_fd_pr__nfet_01v8
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
-X21 XSA0_SAOUTB XSA0_SAOUT XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2e+06u l=300000u
+X21 XSA0_SAOUTB XSA0_SAOUT XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X22 VSS XSA1_SAOUT OUTB1 VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X23 XWD0_MID WEN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.29 ps=2.58 w=1e+06u l=150000u
-X24 XSA1_SAOUT XSA1_SAOUTB XSA1_TAIL VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.3
+X24 XSA1_SAOUT XSA1_SAOUTB XSA1_TAIL VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X25 VDDP XSA0_SAOUT XSA0_SAOUTB VDDP sky130_fd_pr__pfet_01v8
 + ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2e+06u l=300000u
 X26 BLB1 SAISO XSA1_SAOUTB VDDP sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 X27 BLB0 PCH_B VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=840000u l=150000u
-X28 XSA1_TAIL XSA1_SAOUT XSA1_SAOUTB VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.3
+X28 XSA1_TAIL XSA1_SAOUT XSA1_SAOUTB VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X29 XSA0_SAOUT XSA0_SAOUTB VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2e+06u l=300000u
 X30 XSA1_SAOUTB XSA1_SAOUT VDDP VDDP sky130_fd_pr__pfet_01v8
 + ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2 l=0.3
@@ -50,16 +50,16 @@ X38 BL1 SAISO XSA1_SAOUT VDDP sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps
 X39 XSA1_SAOUT VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=420000u l=150000u
 X40 VDDP XSA1_SAOUT XSA1_SAOUTB VDDP sky130_fd_pr__pfet_01v8
 + ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2 l=0.3
-X41 XSA0_SAOUTB XSA0_SAOUT XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2e+06u l=300000u
+X41 XSA0_SAOUTB XSA0_SAOUT XSA0_TAIL VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X42 BL0 DB0 XWD0_MID VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.14 ps=1.28 w=1 l=0.15
 X43 VDDP XSA1_SAOUTB XSA1_SAOUT VDDP sky130_fd_pr__pfet_01v8 ad=0.348 pd=2.98 as=0.348 ps=2.98 w=1.2e+06u l=300000u
 X44 BLB1 PCH_B VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
 X45 BL1 PCH_B VDDP VDDP sky130_fd_pr__pfet_01v8
 + ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=840000u l=150000u
-X46 XSA1_TAIL XSA1_SAOUT XSA1_SAOUTB VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.3
+X46 XSA1_TAIL XSA1_SAOUT XSA1_SAOUTB VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X47 XSA0_SAOUT VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=420000u l=150000u
 X48 XWD0_MIDB WEN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.29 ps=2.58 w=1 l=0.15
-X49 XSA0_TAIL XSA0_SAOUTB XSA0_SAOUT VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2e+06u l=300000u
+X49 XSA0_TAIL XSA0_SAOUTB XSA0_SAOUT VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 C0 XSA0_SAOUT VSS 0.01f
 C1 XSA0_SAOUTB VSS 0.01f
 C2 XSA1_SAOUT VSS 0.01f

@@ -52,3 +52,76 @@ Reading works at every corner with a large margin, at the cost of read power (0.
 about a nanosecond of the wordline pulse. A detector that drives SAISO in one stage, and a replica
 wordline loaded like a real one, would bring the split toward that range; that is left for the
 tuning of the replica.
+
+## Offset benches with an SAE edge four times the macro's
+
+The offset, balanced and aged benches drove SAE from a kit buf_4 that loaded the two tails of one
+column pair, so SAE rose in 20.6 ps (10 to 50% of VDD) where the macro's own SAE takes about 80 ps at
+tt. The latch then decided on a faster tail than in the macro, and the skewed mean moved by 4 to
+5 mV. The fix drives each slice through a copy of the replica column (its precharge released at
+0.2 ns, its wordline raised at 0.4 ns), loaded as in the macro: gate copies of every SAE- and
+SAISO-gated device of the column pairs the bench lacks, of the output latch and of the sequencing
+logic, the macro's own wire capacitors on those nets, and, on the extracted core, the column pair's
+own capacitors on them. The benches print their SAE edge and SAISO-to-SAE lag, and goals hold both
+to within 10% of the pattern bench's at every corner. On the schematic at tt (`signoff sim
+signoff/sram16x16.toml offset --corner tt --samples 40`, working tree before the retune) the slice
+gave 72.8 ps and 135.3 ps against the pattern bench's 76.7 ps and 140.9 ps.
+
+## Pass gates still on while the latch regenerates
+
+With the slice driven by the replica, the lead of SAE at 0.2 VDD over SAISO at 0.8 VDD was -57 to
+-88 ps: SAISO had reached only about 0.8 V when the tail began to conduct, so the bitlines still
+loaded the latch nodes for some 70 ps of regeneration. The replica's detector pull-down (0.65 um)
+was slow to fire, and the SAISO driver (4 um) slow to rise. The pull-down became 2 um and the SAISO
+driver 10 um, and the replica's bitline load scales with the kit's capacitance corner. The pattern
+bench at tt then gave an isolation lead of 57.7 ps at an unchanged access time (1.484 ns), and the
+row isolation_first now measures exactly that lead.
+
+## SAE edge mis-measured on a coarse time grid
+
+The pattern bench's transient took 30 to 70 ps steps through the sense window, and the 10 to 50%
+SAE edge read 80.9 ps where a fine run gave 76.7 ps. The stimulus now places PWL breakpoints every
+20 ps for 2.6 ns after each timed clock edge, which holds the solver's step near the edges without
+a global step limit.
+
+## Latch sizing from the Pelgrom coefficient, not from the kit's draw
+
+The latch comment claimed about 3 mV of threshold sigma for 1.2 um2 a side, taken from a Pelgrom
+coefficient. The kit's own mismatch draw (characterise/draw.toml, 40 samples at tt, one row per
+device size) gives 6.42 mV for one 2 um by 0.3 um nfet finger, 3.94 mV at 4 um by 0.3 um and 2.63 mV
+at 4 um by 0.5 um; a 0.65 um by 0.15 um nfet draws 31.4 mV. A known delvto on each latch device in
+turn (characterise/sensitivity.toml) gave Mdown a sensitivity of 0.98 mV per mV and 98% of the
+offset variance, Mup and the pass gates under 0.03 mV per mV, and a predicted sigma within 1% of
+the bench's. Every sizing comment now quotes the kit's draw.
+
+## Retuning the skew for the 60 mV stretch
+
+Before the retune the time-zero offset spec was 61.4, 52.4, 65.8, 51.5 and 70.7 mV at tt, ss_cold,
+ff_hot, fs_cold and sf_hot. The 60 mV stretch and a 30% aged improvement cannot both be met at a
+5.7 mV sigma: the tt mean must then sit in a window of about 0.3 mV, and one unit skew device moves
+it by about 9 mV. Since Mdown carries the offset, its area was raised. Each attempt was run on the
+schematic with the slice driven as the macro drives it (offset and aged benches, 40 samples):
+
+- A: Mdown 4 um by 0.3 um, tail 6 um, n = 3: tt mean -17.25 mV, sigma 3.93 mV; SAE edge 97 ps, slower
+  than the pattern bench's by more than 10%.
+- B: Mdown 4 um by 0.3 um, tail 4 um, n = 3: tt mean -17.29 mV, sigma 3.93 mV; the tail made no
+  difference to sigma.
+- C (kept): Mdown 4 um by 0.5 um, two fingers a side, tail 4 um, n = 3 of 0.42 um: tt -22.20 / 2.78 mV
+  (spec 39.2 mV), ss_cold -17.34 / 2.80 (34.4), sf_hot -27.76 / 2.74 (44.5); aged at tt, skewed
+  7.79 / 2.51 (spec 23.1) and balanced 29.91 / 2.51 (45.2), an improvement of 48.9%. The pattern
+  bench gave 2.430 ns cycle-limited access at ss_cold and 1.486 ns at tt, with read power 0.745 mW
+  at tt.
+
+The row that binds is the time-zero offset spec at sf_hot, 44.5 mV on the schematic against the
+60 mV stretch, and the 3.0 ns access time at ss_cold is not close. The figures on the extracted
+core are in the README.
+
+## Longer Mdown gates broke the cross-quad
+
+The layout script placed both gates of every matched row at the same distance from the centre
+line, which was right while Mdown and Mup had the same 0.3 um length. With Mdown at 0.5 um the Mdown
+and Mup gates no longer lined up: the shared pad of down1 and up1 became two overlapping contacts,
+and the dummy poly beside the Mup rows ran across the Mdown drains (32 poly.2 and 88 licon.5 errors
+in the kit's KLayout deck, and LVS found four extra devices a cell). Every row now starts at the
+same left edge, the shared source between the gates takes up the difference in length, the gate
+pads sit at the centre of the longer gate, and each dummy is as long as the gates beside it.
