@@ -171,6 +171,15 @@ class SenseLoadTest(unittest.TestCase):
         self.assertEqual(nets.count("SAISO"), 7 * 4)
         self.assertEqual(sorted(name for name, *_ in load.capacitors), ["CSAE", "CSAISO"])
 
+    def test_equal_copies_are_one_instance(self):
+        # seven column pairs' tails and pass gates become one instance each with m = 7 per finger kind
+        lines = offset.load_lines(self.loads(offset.SKEWED))
+        gates = [line for line in lines if line.startswith("XLOAD")]
+        total = sum(float(line.rsplit("m=", 1)[1]) for line in gates)
+        self.assertEqual(total, 7 * 2 + 2 + 2 + 7 * 4)
+        self.assertLess(len(gates), 10)
+        self.assertTrue(any(" saiso " in line and line.endswith("m=28") for line in gates))
+
     def test_two_slices_leave_six(self):
         nets = [net for _, net in self.loads(offset.AGED).devices]
         self.assertEqual(nets.count("SAISO"), 6 * 4)

@@ -57,7 +57,9 @@ class Timing:
     wordline_ns: float = 0.4
     edge_ps: float = 50.0
     read_ns: tuple = (3.5, 10.0, 30.0)
-    step_ps: float = 10.0
+    # 20 ps gave the same code as 10 ps in 10 of 12 samples at tt and ss_cold and 2 codes (0.3 mV)
+    # off in the others, the SAE edge within 1 ps, at 40% less CPU (design notes)
+    step_ps: float = 20.0
 
 
 @dataclass
@@ -199,12 +201,19 @@ def buffer_line(name, library, source, output):
 
 
 def load_lines(load):
-    """Each load is the gate of a copy of the device, its channel on the rail of its well."""
+    """Each load is the gate of a copy of the device, its channel on the rail of its well. Equal copies
+    on one net are one instance with a multiplier, which saves the solver most of their nodes."""
     lines = []
-    for index, (device, net) in enumerate(load.devices):
-        rail = "0" if device.polarity == "n" else "vddp"
-        params = " ".join(f"{key}={value}" for key, value in device.params.items())
-        lines.append(f"XLOAD{index} {rail} {net.lower()} {rail} {rail} {device.ref} {params}")
+    copies = {}
+    for device, net in load.devices:
+        params = {key: value for key, value in device.params.items() if key.lower() != "m"}
+        count = float(next((value for key, value in device.params.items() if key.lower() == "m"), 1))
+        key = (device.ref, device.polarity, net.lower(), tuple(params.items()))
+        copies[key] = copies.get(key, 0) + count
+    for index, ((ref, polarity, net, params), count) in enumerate(copies.items()):
+        rail = "0" if polarity == "n" else "vddp"
+        words = " ".join(f"{key}={value}" for key, value in params)
+        lines.append(f"XLOAD{index} {rail} {net} {rail} {rail} {ref} {words} m={count:g}")
     for name, first, second, value in load.capacitors:
         nodes = ["0" if node in netlist.GROUND_NETS or node == "VSS" else node.lower() for node in (first, second)]
         lines.append(f"CLOAD_{name} {nodes[0]} {nodes[1]} {value}")
