@@ -125,3 +125,40 @@ and the dummy poly beside the Mup rows ran across the Mdown drains (32 poly.2 an
 in the kit's KLayout deck, and LVS found four extra devices a cell). Every row now starts at the
 same left edge, the shared source between the gates takes up the difference in length, the gate
 pads sit at the centre of the longer gate, and each dummy is as long as the gates beside it.
+
+## Probes of the latch nodes lost on the extracted core
+
+With the column pairs extracted, the first pattern run stopped with "no such vector
+xdut.xcp0.xsa0.saout". signoff renames a probe of an inner net to the extraction's name only when
+the extracted cell is instantiated at the deck's own top level (a one-cell deck showed
+v(xcp.xsa0.saout) becoming v(xcp.xsa0_saout)); the macro decks reach the latch nodes through the
+macro (xdut), which it leaves alone. The fixture and wursense.measure now name the extracted nets
+(xsa0_saout, as the layout labels them), so the pattern and powerdown benches run on the extraction
+only. The limitation stands in signoff/pending under a 'tool:' row.
+
+## What the extraction moved
+
+Each drawn latch node carries 7.7 to 8.3 fF of wiring, SAE and SAISO about 6 fF a column pair, and
+the estimated 12 fF of SAE, SAISO, PCH_B and WEN wiring across the core became a 2 fF stub, since
+the drawn rails carry the rest. Against the retuned schematic, at tt the macro's SAE edge grew from
+74.6 to 103.0 ps, the access time from 1.486 to 1.573 ns and the read power from 0.745 to 0.836 mW
+(pattern bench, `signoff sim signoff/sram16x16.toml pattern --corner tt`, working tree of
+commit bc2a640); at ss_cold the access time grew from 2.430 to 2.509 ns and the smallest split at
+SAE fell from 253 to 70 mV (the corners document). The skewed mean at tt moved from -22.34 mV on the
+schematic (with the same 2 fF stubs) to -21.89 mV extracted (40 samples each; the difference has a
+standard error of about 0.6 mV), so the drawn
+skew adds no offset that a 40-sample mean can see; the SAOUT wiring of the skewed cell is 0.33 fF
+heavier than SAOUTB's, where the balanced cell's two nodes differ by 0.03 fF. No row moved enough
+to need a retune on the extracted core.
+
+## Offset benches over the CPU budget
+
+With the slice driven by the replica, its 60 load copies and the extracted column pair, an offset
+sample took 7.6 CPU seconds at tt and 19.3 at ss_cold (make mc at commit bc2a640), where latches
+close to their trip point need the 10 and 30 ns reads; the CI run would have exceeded 100 CPU
+minutes. Equal load copies on one net are now one instance with a multiplier (60 instances became
+7; the SAE edge was unchanged to 1e-15 s), and the bisection's transient takes a 20 ps step instead
+of 10 ps. Over six samples each at tt and ss_cold, simulated with both steps from the same draw, the
+final code agreed in ten and differed by two codes (0.3 mV) in two, the SAE edge within 1 ps, at
+about 40% less CPU. Merging the copies changes the instance list, so it reshuffles every seed's
+draw, as any change of the slice does.
