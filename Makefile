@@ -98,8 +98,9 @@ test: unit signoff
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/column_pair.py
 
-# Magic's netlists of the drawn core, as signoff simulates them
+# LVS of the drawn core, then Magic's netlists of it, as signoff simulates them
 extract: layout
+	signoff run signoff/core.toml --only lvs
 	signoff extract signoff/core.toml column_pair column_pair_balanced
 
 # a PNG of each drawn cell for doc/img

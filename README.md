@@ -44,32 +44,38 @@ SystemVerilog, synthesised to kit cells with Yosys.
 
 ## Results
 
-Every figure below is from one CI run: `.ci/run` in a fresh clone of commit 02d87fc, with an empty
-HOME, on 2026-12-23, which ends SIGNOFF OPEN. No block is drawn yet, so the analog figures are from
-the schematic with estimated wire loads. Mismatch rows use 40 fixed-seed samples. The corners are
-tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C, low
-passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf, 1.98 V, 125 C).
+Every figure below is from one CI run: `.ci/run` in a fresh clone of commit 85ccc4d, with an empty
+HOME and ../shared beside it, on 2026-12-23. `signoff run signoff/core.toml` ends SIGNOFF PASS and
+`signoff run signoff/sram16x16.toml` ends SIGNOFF OPEN, with only the model's goals open (they stand
+in signoff/pending). In the View column, "extracted" means that the run simulated both column pairs
+(precharge, write drivers and sense amplifiers) as Magic's capacitance-only extraction of their
+layout, with the mismatch draw on the extracted devices; the array, replica, decoder, wordline
+drivers, control, header, output latches and sequencer are schematics with estimated wire loads.
+signoff's own table calls these rows "on the schematic", because not every cell is drawn. Mismatch
+rows use 40 fixed-seed samples. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+passives), ff_hot (ff, 1.98 V, 125 C, low passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf,
+1.98 V, 125 C).
 
 | Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
-| function_typical, bits wrong | 0 | schematic | 0 | | | | |
-| function, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
-| access_time, ns | at most 4.0 | schematic | 1.469 | 2.402 | 1.163 | 1.855 | 1.300 |
-| access_time_typical, ns (stretch) | at most 2.5 | schematic | 1.469 | | | | |
-| read_power, mW | at most 1.2 | schematic | 0.606 | | | | |
-| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | schematic | 576.6 | 426.1 | 669.3 | 491.9 | 645.1 |
-| split over offset spec (goal) | at least 1.2 | schematic | 9.39 | 8.13 | 10.17 | 9.54 | 9.13 |
-| offset_mean_CORNER, mV | -80 to 0 | schematic | -27.26 | -20.57 | -29.77 | -18.60 | -35.67 |
-| offset_sigma_CORNER, mV | at most 13.1 | schematic | 5.60 | 5.22 | 5.91 | 5.40 | 5.74 |
-| offset spec, abs(mean) + 6.1 sigma, mV (goal) | at most 80 (60, stretch) | schematic | 61.4 | 52.4 | 65.8 | 51.5 | 70.7 |
-| aged_skew_mean and sigma, mV | recorded | schematic | 2.70, 5.65 | | | | |
-| aged_balanced_mean and sigma, mV | recorded | schematic | 30.32, 5.71 | | | | |
-| aged improvement, 1 - skewed spec / balanced spec (goal) | at least 0.15 | schematic | 0.429 | | | | |
-| powerdown_current, uA | at most 30 | schematic | 1.51 | 1.23 | 24.16 | 1.33 | 2.88 |
-| powerdown_data, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
-| wake_time, ns | at most 20 | schematic | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
-| wake_bitlines, mV | at most 20 | schematic | 0 | 0.006 | 0.41 | 0 | 0.025 |
-| wake_read, bits wrong | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| function_typical, bits wrong | 0 | extracted | 0 | | | | |
+| function, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
+| access_time, ns | at most 4.0 | extracted | 1.573 | 2.509 | 1.145 | 1.935 | 1.397 |
+| access_time_typical, ns (stretch) | at most 2.5 | extracted | 1.573 | | | | |
+| read_power, mW | at most 1.2 | extracted | 0.836 | | | | |
+| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | extracted | 198.9 | 69.9 | 171.2 | 114.8 | 267.4 |
+| split over offset spec (goal) | at least 1.2 | extracted | 5.36 | 2.18 | 4.29 | 3.66 | 6.35 |
+| offset_mean_CORNER, mV | -80 to 0 | extracted | -22.49 | -17.54 | -25.34 | -16.46 | -27.71 |
+| offset_sigma_CORNER, mV | at most 13.1 | extracted | 2.40 | 2.39 | 2.39 | 2.44 | 2.36 |
+| offset spec, abs(mean) + 6.1 sigma, mV (goal) | at most 80 (60, stretch) | extracted | 37.1 | 32.1 | 39.9 | 31.3 | 42.1 |
+| aged_skew_mean and sigma, mV | recorded | extracted | 8.35, 2.44 | | | | |
+| aged_balanced_mean and sigma, mV | recorded | extracted | 28.94, 2.43 | | | | |
+| aged improvement, 1 - skewed spec / balanced spec (goal) | at least 0.15 | extracted | 0.468 | | | | |
+| powerdown_current, uA | at most 30 | extracted | 1.51 | 1.23 | 24.93 | 1.33 | 2.89 |
+| powerdown_data, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
+| wake_time, ns | at most 20 | extracted | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
+| wake_bitlines, mV | at most 20 | extracted | 0 | 0.013 | 0.43 | 0 | 0.016 |
+| wake_read, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | model_mean_CORNER, mV, and the model error (goal) | within 3 mV | model | not built | not built | not built | not built | not built |
 | sequencer_bench, failures | 0 | RTL | 0 | | | | |
 | sequencer_reset, unknown outputs | 0 | RTL | 0 | | | | |
@@ -77,36 +83,106 @@ passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf, 1.98 V, 125 C).
 | flow_hold, ns | at least 0 | stock flow | 0.118 | | | | |
 | flow_violations | 0 | stock flow | 0 | | | | |
 
-The stretch limit of 60 mV on the offset spec is missed at tt, ff_hot and sf_hot. The aged rows
-give both amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the skewed
-spec is 37.2 mV against 65.1 mV for the balanced amplifier. At time zero the balanced amplifier has
-a mean of 0.30 mV and a sigma of 5.68 mV at tt. The sequencer's flow rows are timed over the slow
-and fast Liberty corners with a 5% derate. The model's rows have no figure, because the model is
-not built; they and every other open item stand in signoff/pending.
+The offset spec meets the 60 mV stretch at every corner, the worst being 42.1 mV at sf_hot, and at
+the skew crossings too (the corners document). The aged rows give both amplifiers one mismatch
+draw and 30 mV on the pair that a read-1 stresses; the skewed spec is 23.2 mV against 43.7 mV for
+the balanced amplifier, an improvement of 46.8%. At time zero the balanced amplifier has a mean of
+-1.55 mV and a sigma of 2.83 mV at tt. The sequencer's flow rows are timed over the slow and fast
+Liberty corners with a 5% derate. The model's rows have no figure, because the model is not built;
+they and every other open item stand in signoff/pending.
 
-The project's own rows, from the same run:
+The project's own rows and goals, from the same run (the offset benches drive their slice through a
+copy of the replica column, loaded as in the macro, and their SAE edge and SAISO-to-SAE lag are held
+to within 10% of the pattern bench's):
 
-| Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+| Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|---|
+| output_hold: bits of Q that change during writes after a read | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
+| isolation_first: SAE at 0.2 VDD after SAISO at 0.8 VDD, ps | at least 0 | extracted | 29.6 | 64.3 | 13.0 | 54.0 | 17.6 |
+| wake_from_discharged: VDDP at release, mV | at most 200 | extracted | 54.5 | 39.2 | (0.55 V, not held) | 47.5 | 116.5 |
+| SAE edge 10 to 50%, offset bench / pattern bench, ps | within 10% | extracted | 97.3 / 103.0 | 139.8 / 146.4 | 84.4 / 91.1 | 102.6 / 106.5 | 97.5 / 107.5 |
+| SAISO 50% to SAE 50%, offset bench / pattern bench, ps | within 10% | extracted | 145.1 / 151.7 | 223.5 / 234.4 | 117.1 / 122.6 | 172.5 / 179.6 | 135.8 / 144.6 |
+
+### The drawn core
+
+![column_pair](doc/img/column_pair.png) ![column_pair_balanced](doc/img/column_pair_balanced.png)
+
+layout/column_pair.py draws column_pair and column_pair_balanced with klayout.db: two columns of
+precharge and equalize, write drivers and sense amplifiers at the 3.0 um bitcell column pitch that
+the script states, 6.0 um by 50.93 um, 305.6 um2 each. Each amplifier's Mdown and Mup pairs are
+cross-quads (two fingers a side) with poly dummies beside every matched row, SAOUT and SAOUTB run
+on the same layers with mirrored routes, and the three skew pfets of the skewed cell sit on SAOUT in
+space that the balanced cell leaves empty. signoff/core.toml judges both cells: zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, capacitance-only
+extraction, and the row core_read (both columns read +60 and -60 mV through the extracted core at
+every corner: 0 errors). In the same CI run it ended SIGNOFF PASS, and the planted layout fault (a
+via left out of SAOUTB's bridge) failed LVS as it must.
+
+The extracted latch nodes carry 7.7 to 8.3 fF of wiring; in the balanced cell the two nodes of an
+amplifier differ by 0.03 fF, in the skewed cell SAOUT is 0.33 fF heavier. The extracted core's
+built-in offset against the schematic's, as 40-seed means of the skewed amplifier (the schematic
+from `signoff sim signoff/sram16x16.toml offset --corner CORNER --samples 40 --schematic` on the
+tree of commit bc2a640, whose offset bench took a 10 ps step; each mean has a standard error of
+about 0.4 mV):
+
+| Corner | Extracted (CI run), mV | Schematic, mV | Difference, mV |
+|---|---|---|---|
+| tt | -22.49 | -22.34 | -0.15 |
+| ss_cold | -17.54 | -17.50 | -0.04 |
+| ff_hot | -25.34 | -23.93 | -1.41 |
+| fs_cold | -16.46 | -15.48 | -0.98 |
+| sf_hot | -27.71 | -27.93 | +0.22 |
+
+The differences are within about 2.5 standard errors of the difference, and no row needed a retune
+on the extracted core.
+
+### make mc
+
+One run of `make mc JOBS=7` in a fresh clone of commit 69d4ac1 (whose benches are those of the CI
+run's commit), with the column pairs extracted: 200 fixed-seed samples of each amplifier at every
+corner.
+
+| Amplifier | Corner | Samples | Mean, mV | Sigma, mV | Sigma, 90% interval, mV | Spec, mV |
 |---|---|---|---|---|---|---|
-| output_hold: bits of Q that change during writes after a read | 0 | 0 | 0 | 0 | 0 | 0 |
-| isolation_first: SAISO ahead of SAE, ps | at least 0 | 53.6 | 86.7 | 44.5 | 76.7 | 53.2 |
-| wake_from_discharged: VDDP at release, mV | at most 200 | 47.0 | 33.8 | (0.55 V, not held) | 42.3 | 123.1 |
+| skewed | tt | 200 | -22.46 | 2.72 | 2.52 to 2.97 | 39.1 |
+| skewed | ss_cold | 200 | -17.56 | 2.70 | 2.50 to 2.95 | 34.1 |
+| skewed | ff_hot | 200 | -25.18 | 2.75 | 2.54 to 2.99 | 41.9 |
+| skewed | fs_cold | 200 | -16.48 | 2.75 | 2.54 to 2.99 | 33.2 |
+| skewed | sf_hot | 200 | -27.60 | 2.71 | 2.50 to 2.95 | 44.1 |
+| balanced | tt | 200 | -1.88 | 2.63 | 2.43 to 2.87 | 17.9 |
+| balanced | ss_cold | 200 | -1.63 | 2.62 | 2.43 to 2.86 | 17.6 |
+| balanced | ff_hot | 200 | -1.86 | 2.62 | 2.42 to 2.85 | 17.8 |
+| balanced | fs_cold | 200 | -1.59 | 2.66 | 2.46 to 2.90 | 17.8 |
+| balanced | sf_hot | 200 | -1.99 | 2.61 | 2.41 to 2.85 | 17.9 |
 
-CPU minutes of each bench in that run, from the records that each run leaves (scripts/cpu_report.py,
-printed at the end of the run). The whole run took 73 CPU minutes and 12 minutes on 8 cores; on 2 cores that is about 40 minutes.
+Spec is abs(mean) + 6.1 sigma; the sigma interval is two-sided, from chi-square on 199 degrees of
+freedom. The CI run's 40-sample sigmas (2.36 to 2.44 mV) fall just below these intervals, so the CI
+figures read about 0.3 mV low in sigma and 2 mV low in spec; on 200 samples the worst spec is
+44.1 mV at sf_hot, still inside the 60 mV stretch. The balanced amplifier's mean of -1.6 to -2.0 mV
+is about ten standard errors from zero at every corner; its cause is not found yet (design notes).
+
+### CPU
+
+CPU minutes of each bench in a second CI run of the same commit 85ccc4d, with nothing else running
+on the machine (its figures were identical to the first run's), from the records that each run
+leaves (scripts/cpu_report.py, printed at the end of the run). The whole run took 104.0 CPU minutes
+of simulation plus under a minute for the drawn core's DRC, LVS, extraction, read deck and layout
+fault, 103 CPU minutes of user time in all and 15.7 minutes on 8 cores; on 2 cores that is about
+55 minutes. That is over the 100 CPU minutes that the CI run is held to; the miss stands in
+signoff/pending with what was done about it.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| pattern | 5 | 35.7 |
-| powerdown | 5 | 22.0 |
-| offset | 200 | 9.1 |
-| aged | 40 | 2.6 |
-| balanced | 40 | 1.5 |
+| pattern | 5 | 46.3 |
+| powerdown | 5 | 23.3 |
+| offset | 200 | 23.3 |
+| aged | 40 | 3.5 |
+| offset (fault skew_on_saoutb) | 40 | 3.1 |
+| balanced | 40 | 2.8 |
 | seqflow | 1 | 1.3 |
 | sequencer | 1 | 0.2 |
-| fault skew_on_saoutb (offset) | 40 | 1.9 |
-| fault ready_early (sequencer) | 1 | 0.2 |
-| all | 333 | 74.5 |
+| sequencer (fault ready_early) | 1 | 0.2 |
+| all | 333 | 104.0 |
 
 ## Using it
 

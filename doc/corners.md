@@ -41,7 +41,7 @@ benches print is judged at every corner; the last three columns are figures with
 
 Every judged row is met at all twelve corners, and no block needed mending. The slowest access is
 2.509 ns at ss_cold (limit 4 ns); the smallest split at SAE is 54.8 mV at ss_cold with low
-passives, against an offset spec of about 34 mV at ss_cold; the largest power-down current is
+passives, against an offset spec of 34.1 mV at ss_cold (make mc, 200 samples); the largest power-down current is
 25.0 uA at ff_hot with high passives (limit 30 uA). vddp_release_mv above 200 mV at ff_low_hot,
 ff_hot and ff_hot_high_passives is the leakage-held VDDP of a long power-down at 125 C, which the
 row wake_from_discharged exempts at ff_hot for that reason; the wake rows still pass there.

@@ -113,8 +113,9 @@ schematic with the slice driven as the macro drives it (offset and aged benches,
   at tt.
 
 The row that binds is the time-zero offset spec at sf_hot, 44.5 mV on the schematic against the
-60 mV stretch, and the 3.0 ns access time at ss_cold is not close. The figures on the extracted
-core are in the README.
+60 mV stretch, and the 3.0 ns access time at ss_cold is not close. On the extracted core it stays
+the binding row: 44.1 mV at sf_hot in make mc (200 samples, commit 69d4ac1), with an access time of
+2.509 ns at ss_cold; the README gives the CI run's figures.
 
 ## Longer Mdown gates broke the cross-quad
 
@@ -162,3 +163,23 @@ of 10 ps. Over six samples each at tt and ss_cold, simulated with both steps fro
 final code agreed in ten and differed by two codes (0.3 mV) in two, the SAE edge within 1 ps, at
 about 40% less CPU. Merging the copies changes the instance list, so it reshuffles every seed's
 draw, as any change of the slice does.
+
+## Balanced amplifier not centred on the extracted core
+
+make mc (200 samples, commit 69d4ac1) gives the balanced amplifier a mean of -1.6 to -2.0 mV at every
+corner, about ten standard errors from zero, where the first landing's balanced schematic, driven by the old
+buffer, read +0.30 mV at tt (40 samples); the retuned balanced schematic under the replica drive has
+not been run at 200 samples. The extracted balanced cell's two latch nodes differ by only 0.03 fF of
+wiring, so the wiring alone does not explain it; the drain and source areas of the cross-quad
+rows, the output inverters' unequal loads in the slice, and the column's own neighbours have not
+been separated yet. The skewed amplifier's rows hold with margin, so no row moves, but the
+balanced reference, and with it the aged improvement, carries this offset until it is found.
+
+## CI run over its CPU budget
+
+The CI run of commit 85ccc4d took 104.0 CPU minutes of simulation against the 100 that it is held
+to (a second run with the machine otherwise idle; a first run beside make mc took 113.7). The
+pattern bench grew from 35.7 CPU minutes on the schematic (CI run of commit 02d87fc) to 46.3 with
+the extracted column pairs, whose 150 capacitors a pair add nodes and couplings to every read. The
+offset benches' speed-up (merged load copies, 20 ps step) is the one attempt recorded so far; the
+pattern deck is next (fewer saved vectors, solver options checked against the figures of this run).
