@@ -159,7 +159,9 @@ Spec is abs(mean) + 6.1 sigma; the sigma interval is two-sided, from chi-square 
 freedom. The CI run's 40-sample sigmas (2.36 to 2.44 mV) fall just below these intervals, so the CI
 figures read about 0.3 mV low in sigma and 2 mV low in spec; on 200 samples the worst spec is
 44.1 mV at sf_hot, still inside the 60 mV stretch. The balanced amplifier's mean of -1.6 to -2.0 mV
-is about ten standard errors from zero at every corner; its cause is not found yet (design notes).
+is about ten standard errors from zero at every corner, where the balanced schematic reads -0.03 mV
+(40 samples at tt, commit a2721e5): the drawn cell adds about -1.5 to -1.9 mV of its own. Its cause
+is not found yet (design notes) and it stands in signoff/pending.
 
 ### CPU
 

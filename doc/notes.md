@@ -166,14 +166,17 @@ draw, as any change of the slice does.
 
 ## Balanced amplifier not centred on the extracted core
 
-make mc (200 samples, commit 69d4ac1) gives the balanced amplifier a mean of -1.6 to -2.0 mV at every
-corner, about ten standard errors from zero, where the first landing's balanced schematic, driven by the old
-buffer, read +0.30 mV at tt (40 samples); the retuned balanced schematic under the replica drive has
-not been run at 200 samples. The extracted balanced cell's two latch nodes differ by only 0.03 fF of
-wiring, so the wiring alone does not explain it; the drain and source areas of the cross-quad
-rows, the output inverters' unequal loads in the slice, and the column's own neighbours have not
-been separated yet. The skewed amplifier's rows hold with margin, so no row moves, but the
-balanced reference, and with it the aged improvement, carries this offset until it is found.
+make mc (200 samples, commit 69d4ac1) gives the extracted balanced amplifier a mean of -1.6 to
+-2.0 mV at every corner, about ten standard errors from zero. The same bench on the schematic
+(`signoff sim signoff/sram16x16.toml balanced --corner tt --samples 40 --schematic`, commit
+a2721e5) gives -0.03 mV with a sigma of 2.70 mV, so the drawing adds about -1.5 to -1.9 mV of its
+own, which the layout was meant not to do. The two latch nodes of the balanced cell differ by only
+0.03 fF of wiring, so the cause lies elsewhere: the drain and source areas and perimeters of the
+cross-quad rows as extracted, the gate routing of the two halves (SAOUT's gates on the inner trunk,
+SAOUTB's on the outer), and the couplings of SAE, SAISO and the bitlines to each node have not been
+separated yet. The skewed amplifier's rows hold with margin, and its own built-in offset moved by
+no more than the schematic comparison can see, but the balanced reference, and with it the aged
+improvement, carries this offset until it is found. It stands in signoff/pending.
 
 ## CI run over its CPU budget
 
