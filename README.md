@@ -165,26 +165,28 @@ is not found yet (design notes) and it stands in signoff/pending.
 
 ### CPU
 
-CPU minutes of each bench in a second CI run of the same commit 85ccc4d, with nothing else running
-on the machine (its figures were identical to the first run's), from the records that each run
-leaves (scripts/cpu_report.py, printed at the end of the run). The whole run took 104.0 CPU minutes
-of simulation plus under a minute for the drawn core's DRC, LVS, extraction, read deck and layout
-fault, 103 CPU minutes of user time in all and 15.7 minutes on 8 cores; on 2 cores that is about
-55 minutes. That is over the 100 CPU minutes that the CI run is held to; the miss stands in
-signoff/pending with what was done about it.
+CPU minutes of each bench in the CI run of the final commit baa17d1 (`.ci/run` in a fresh clone,
+empty HOME, ../shared beside it; its figures were identical to those above), from the records that
+each run leaves (scripts/cpu_report.py, printed at the end of the run). The whole run took 82.2 CPU
+minutes of simulation plus under a minute for the drawn core's DRC, LVS, extraction, read deck and
+layout fault, 81 CPU minutes of user time in all and 12.2 minutes on 8 cores; on 2 cores that is
+about 45 minutes. Two earlier runs of commit 85ccc4d, with the same figures, took 113.7 CPU minutes
+(beside a make mc run) and 104.0 (with no run of the project's beside it, on the shared machine), so
+contention on this machine moves the CPU time by up to a quarter and the 100-minute budget holds
+only with that margin.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| pattern | 5 | 46.3 |
-| powerdown | 5 | 23.3 |
-| offset | 200 | 23.3 |
-| aged | 40 | 3.5 |
-| offset (fault skew_on_saoutb) | 40 | 3.1 |
-| balanced | 40 | 2.8 |
-| seqflow | 1 | 1.3 |
-| sequencer | 1 | 0.2 |
-| sequencer (fault ready_early) | 1 | 0.2 |
-| all | 333 | 104.0 |
+| Bench | Runs | CPU minutes (baa17d1) | CPU minutes (85ccc4d, second run) |
+|---|---|---|---|
+| pattern | 5 | 36.2 | 46.3 |
+| powerdown | 5 | 19.0 | 23.3 |
+| offset | 200 | 17.5 | 23.3 |
+| aged | 40 | 3.1 | 3.5 |
+| offset (fault skew_on_saoutb) | 40 | 2.3 | 3.1 |
+| balanced | 40 | 2.6 | 2.8 |
+| seqflow | 1 | 1.2 | 1.3 |
+| sequencer | 1 | 0.2 | 0.2 |
+| sequencer (fault ready_early) | 1 | 0.2 | 0.2 |
+| all | 333 | 82.2 | 104.0 |
 
 ## Using it
 

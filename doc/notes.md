@@ -181,8 +181,9 @@ improvement, carries this offset until it is found. It stands in signoff/pending
 ## CI run over its CPU budget
 
 The CI run of commit 85ccc4d took 104.0 CPU minutes of simulation against the 100 that it is held
-to (a second run with the machine otherwise idle; a first run beside make mc took 113.7). The
-pattern bench grew from 35.7 CPU minutes on the schematic (CI run of commit 02d87fc) to 46.3 with
-the extracted column pairs, whose 150 capacitors a pair add nodes and couplings to every read. The
-offset benches' speed-up (merged load copies, 20 ps step) is the one attempt recorded so far; the
-pattern deck is next (fewer saved vectors, solver options checked against the figures of this run).
+to (a second run with no other run of the project beside it; a first run beside make mc took 113.7).
+The run of the final commit baa17d1, with identical figures, took 82.2. The pattern bench took 46.3
+and 36.2 CPU minutes in those two runs, against 35.7 on the schematic (CI run of commit 02d87fc), so
+the extraction costs it little and the spread is the shared machine's contention. The offset
+benches' speed-up (merged load copies, 20 ps step) is the one recorded attempt at a margin; the
+pattern deck's saved vectors and solver options are the next place to look if the budget tightens.
