@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ff_hot fs_cold sf_hot
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical corners mc aging model-parameters test unit signoff views update-views layout extract layout-png datasheet clean
+.PHONY: all typical corners mc aging model-parameters test unit signoff views update-views layout extract layout-png datasheet clean timing
 
 all: views
 
@@ -66,7 +66,7 @@ sweep-%:
 	  echo $$status > $(OUT)/corners/$*/$$bench.status; \
 	done
 
-# fixed-seed mismatch on the column slice, skewed and balanced at every corner
+# fixed-seed mismatch on the column slice, both amplifiers of the skewed and balanced cells at every corner
 mc: views layout
 	@rm -rf $(OUT)/mc && mkdir -p $(OUT)/mc
 	@status=0; for corner in $(CORNERS); do for bench in offset balanced; do \
@@ -74,14 +74,14 @@ mc: views layout
 	  $(SIM) $$bench --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(OUT)/mc/$${bench}_$$corner \
 	    > $(OUT)/mc/$${bench}_$$corner.log 2>&1 || { status=1; echo "  signoff sim failed or missed a row, see $(OUT)/mc/$${bench}_$$corner.log"; }; \
 	done; done; \
-	$(PYTHON) -m wursense.offset_report mc --corners "$(CORNERS)" \
+	$(PYTHON) -m wursense.offset_report --config $(CONFIG) mc --corners "$(CORNERS)" \
 	  $(foreach corner,$(CORNERS),$(OUT)/mc/offset_$(corner)/spec/values.csv $(OUT)/mc/balanced_$(corner)/spec/values.csv) \
 	  || status=1; exit $$status
 
-# both amplifiers aged by 30 mV on the pair that a read-1 stresses, at tt
+# both cells aged by 30 mV on the pair that a read-1 stresses, both amplifiers of each, at tt
 aging: views layout
 	$(SIM) aged --corner tt --samples 40 -j $(JOBS) --out $(OUT)/aging
-	$(PYTHON) -m wursense.offset_report aged $(OUT)/aging/spec/values.csv
+	$(PYTHON) -m wursense.offset_report --config $(CONFIG) aged $(OUT)/aging/spec/values.csv
 
 # the model bench at the five corners, its parameters into the committed file that wursense.model reads
 model-parameters: views layout
@@ -122,3 +122,17 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# setup and hold of every input at ss_cold, tt and ff_hot, JOBS corners at once, then one table; outside
+# CI, each corner one ngspice session of eight runs of the whole macro
+TIMING_CORNERS := ss_cold tt ff_hot
+
+timing: views layout
+	@rm -rf $(OUT)/timing && mkdir -p $(OUT)/timing
+	@$(MAKE) --no-print-directory -j $(JOBS) $(addprefix timing-,$(TIMING_CORNERS))
+	@$(PYTHON) -m wursense.setup_hold table $(foreach corner,$(TIMING_CORNERS),$(OUT)/timing/$(corner)/spec/timing/$(corner))
+
+timing-%:
+	@echo "timing at $*"
+	@signoff sim characterise/timing.toml timing --corner $* -j 1 --out $(OUT)/timing/$* > $(OUT)/timing/$*.log 2>&1 \
+	  || echo "signoff sim failed at $*, see $(OUT)/timing/$*.log"

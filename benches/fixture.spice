@@ -63,6 +63,37 @@ CQ14 q14 0 10f
 XQL15 0 q15 0 0 vdrv vdrv qff15 sky130_fd_sc_hd__dfxtp_1
 CQ15 q15 0 10f
 
+* Step bound over the reads that RESOLVE marks, bench only. Between breakpoints ngspice can cross a whole read in steps
+* of 60 to 250 ps, which moves the access time and the split. While the gate below is open, two
+* 14 GHz sources in quadrature on capacitors of their own hold the step near 9 ps and load no node of
+* the macro. The gate opens at the rising CLK of a read, where the clock ramp has just cut the step,
+* so the pair takes hold at once. It closes once SAE, delayed through 0.5 ns, is high and no amplifier
+* output or bit of Q is between its rails.
+.func rising(x, level) {0.5 * (1 + tanh((x - level) / (0.01 * vdd)))}
+.func mid(x) {rising(x, 0.05 * vdd) * (1 - rising(x, 0.95 * vdd))}
+.func clip(x) {min(1, max(0, x))}
+BSAE sae_copy 0 V = v(xdut.sae)
+RSAE sae_copy sae_late 500
+CSAE sae_late 0 1p
+BGATE read_gate 0 V = rising(v(resolve_s), 0.5 * vdd) * rising(v(xdut.rd), 0.5 * vdd) * rising(v(clk), 0.5 * vdd)
++ * clip(1 - rising(v(sae_late), 0.5 * vdd)
++ + mid(v(q0)) + mid(v(q1)) + mid(v(q2)) + mid(v(q3))
++ + mid(v(q4)) + mid(v(q5)) + mid(v(q6)) + mid(v(q7))
++ + mid(v(q8)) + mid(v(q9)) + mid(v(q10)) + mid(v(q11))
++ + mid(v(q12)) + mid(v(q13)) + mid(v(q14)) + mid(v(q15))
++ + mid(v(xdut.out0)) + mid(v(xdut.outb0)) + mid(v(xdut.out1)) + mid(v(xdut.outb1))
++ + mid(v(xdut.out2)) + mid(v(xdut.outb2)) + mid(v(xdut.out3)) + mid(v(xdut.outb3))
++ + mid(v(xdut.out4)) + mid(v(xdut.outb4)) + mid(v(xdut.out5)) + mid(v(xdut.outb5))
++ + mid(v(xdut.out6)) + mid(v(xdut.outb6)) + mid(v(xdut.out7)) + mid(v(xdut.outb7))
++ + mid(v(xdut.out8)) + mid(v(xdut.outb8)) + mid(v(xdut.out9)) + mid(v(xdut.outb9))
++ + mid(v(xdut.out10)) + mid(v(xdut.outb10)) + mid(v(xdut.out11)) + mid(v(xdut.outb11))
++ + mid(v(xdut.out12)) + mid(v(xdut.outb12)) + mid(v(xdut.out13)) + mid(v(xdut.outb13))
++ + mid(v(xdut.out14)) + mid(v(xdut.outb14)) + mid(v(xdut.out15)) + mid(v(xdut.outb15)))
+BSTEPS step_sin 0 V = v(read_gate) * sin(6.283185307 * 14e9 * time)
+CSTEPS step_sin 0 1p
+BSTEPC step_cos 0 V = v(read_gate) * cos(6.283185307 * 14e9 * time)
+CSTEPC step_cos 0 1p
+
 * probes: saved, then written for python3 -m wursense.measure. The latch nodes are named as in the
 * column pair's extraction (xsa0_saout), which signoff leaves unmapped below the macro's level.
 .control

@@ -21,5 +21,5 @@ XBDIS dis_s 0 0 vdrv vdrv dis sky130_fd_sc_hd__buf_2
 XMDIS xdut.vddp dis 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .option klu bypass=1
-.tran 0.2n 510n 0 1n
+.tran 0.2n 530n 0 1n
 .end

@@ -555,9 +555,9 @@ def waveforms(run, bench, corner, names):
 
 
 def read_window(run, corner, vdd):
-    """Time in ns after CLK of the first timed read of the pattern bench, and its traces."""
+    """Time in ns after CLK of the first read of the pattern bench, and its traces."""
     pattern = schedule.pattern()
-    edge = pattern.timed[0]
+    edge = pattern.reads()[0].edge
     names = ["clk", "sae", "saiso", "bl0", "blb0", "saout0", "saoutb0"]
     path, wave, traces = waveforms(run, "pattern", corner, names)
     nominal = pattern.edges[edge] * 1e-9
@@ -1074,7 +1074,7 @@ def document(inputs):
             "",
             "![read waveforms](img/datasheet_read.png)",
             "",
-            f"The first timed read of the pattern bench at {reads}, column 0, from {macro_run} "
+            f"The first read of the pattern bench at {reads}, column 0, from {macro_run} "
             f"({view(inputs.macro, config, single(values, 'function', READ_CORNERS[0]))}). SAISO isolates the "
             "latch nodes from the bitlines before SAE fires, and the latch then resolves the split that it holds.",
             "",

@@ -7,7 +7,7 @@ SAMPLE_DIR is one folder that `signoff sim ... offset|balanced --samples N` left
 header.spice and cells.spice). OUT_DIR gets a copy with MC_MM_SWITCH=0 in the header, and, with
 --drop, without the column pair's capacitors that join a latch node of amplifier 0 to any of the
 nets named, so that the share of each coupling in a drawn offset can be read off. It prints the
-offset in mV and the sense timing of that one run.
+offset in mV of each amplifier that the deck measures and the sense timing of that one run.
 """
 
 import argparse
@@ -20,7 +20,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wursense import offset  # noqa: E402
 
 LATCH = {"xsa0_saout", "xsa0_saoutb"}
-TAGS = {"column_pair": "skew", "column_pair_balanced": "bal"}
 
 
 def drop_capacitors(text, cell, nets):
@@ -50,10 +49,15 @@ def main(argv):
     sample, out = Path(args.sample), Path(args.out)
     deck = (sample / offset.DECK).read_text()
     match = re.search(r"^\* sense amplifier offset, (\S+)$", deck, re.MULTILINE)
-    if not match or match.group(1) not in TAGS:
+    if not match or match.group(1) not in offset.COLUMN_PAIRS:
         print(f"{sample / offset.DECK} is not a one-cell offset deck", file=sys.stderr)
         return 1
     cell = match.group(1)
+    measured = re.search(r"^\* measured (.+)$", deck, re.MULTILINE)
+    if not measured:
+        print(f"{sample / offset.DECK} names no measured amplifiers; it comes from an older bench, so run "
+              "the bench again", file=sys.stderr)
+        return 1
     header = (sample / "header.spice").read_text()
     if "MC_MM_SWITCH=1" not in header:
         print(f"{sample / 'header.spice'} does not switch the mismatch on", file=sys.stderr)
@@ -76,12 +80,17 @@ def main(argv):
 
     try:
         offset.run_ngspice(out, out / offset.DECK)
-        offsets = offset.check_steps(offset.read_log(out / offset.STEP_LOG), [TAGS[cell]], float(vdd.group(1)))
-        edges = offset.check_timing(offset.read_log(out / offset.TIMING_LOG), max(offset.Timing().read_ns))
+        searches = offset.read_steps(offset.read_log(out / offset.STEP_LOG), measured.group(1).split(),
+                                      float(vdd.group(1)))
+        edges = offset.check_timing(offset.read_log(out / offset.TIMING_LOG), offset.Timing().read_ns)
     except offset.OffsetError as error:
         print(f"nominal_offset: {error}", file=sys.stderr)
         return 1
-    print(f"{cell} without mismatch: offset {offsets[TAGS[cell]]:.3f} mV, "
+    offsets = []
+    for name, found in searches.items():
+        note = f", undecided at step {found.undecided_step}" if found.undecided_step is not None else ""
+        offsets.append(f"{name} {found.offset_mv:.3f} mV{note}")
+    print(f"{cell} without mismatch: offset {', '.join(offsets)}; "
           + ", ".join(f"{name} {value:.1f}" for name, value in edges.items()))
     return 0
 

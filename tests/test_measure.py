@@ -120,6 +120,10 @@ class Synthetic:
         self.pd_current = PD_CURRENT
         self.ready_ns = READY_NS
         self.droop = {}
+        self.glitch = {}
+        # reads left with only their ramp corners, and single solver steps placed across a time of a read
+        self.coarse = set()
+        self.steps = {}
 
     def clock(self, index):
         return self.schedule.edges[index] + CLOCK_LAG_NS
@@ -207,6 +211,11 @@ class Synthetic:
                     new = old
                 if new != old:
                     traces[f"q{bit}"].step(clock + self.delays.get((access.edge, bit), ACCESS_NS), VDD * new)
+                elif (access.edge, bit) in self.glitch:
+                    # a holding bit pulled toward the other rail and back, deepest at 1.3 ns
+                    depth = self.glitch[access.edge, bit]
+                    traces[f"q{bit}"].ramp(clock + 1.25, clock + 1.3, VDD * old + (-depth if old else depth))
+                    traces[f"q{bit}"].ramp(clock + 1.3, clock + 1.35, VDD * old)
                 word = (word & ~(1 << bit)) | (new << bit)
 
             traces["saiso"].step(clock + self.saiso.get(access.edge, SAISO_NS), VDD)
@@ -228,11 +237,26 @@ class Synthetic:
                 falling.ramp(clock + 0.7, clock + 1.3, VDD - 0.6 * abs(split) / (SAE_FIFTH_NS - 0.7))
                 falling.ramp(clock + 4.5, clock + 4.7, VDD)
 
+    def sense_grid(self, access):
+        """10 ps steps from SAISO's rise to 0.2 ns after the read's last Q step, as the bench's step bound gives."""
+        clock = self.clock(access.edge)
+        last = max([ACCESS_NS] + [delay for (edge, _), delay in self.delays.items() if edge == access.edge])
+        start, stop = round(clock + SAISO_NS - 0.3, 6), round(clock + last + 0.25, 6)
+        grid = {round(start + 0.01 * index, 6) for index in range(round((stop - start) / 0.01) + 1)}
+        for (edge, moment), span in self.steps.items():
+            if edge == access.edge:
+                low, high = round(clock + moment - span / 2, 6), round(clock + moment + span / 2, 6)
+                grid = {time for time in grid if not low < time < high} | {low, high}
+        return grid
+
     def columns(self):
         traces = self.traces()
         grid = {0.0, float(self.schedule.end_ns)}
         for trace in traces.values():
             grid.update(time for time, _ in trace.points)
+        for access in self.schedule.reads():
+            if access.edge not in self.coarse:
+                grid.update(self.sense_grid(access))
         grid = sorted(grid)
         return grid, {name: trace.sample(grid) for name, trace in traces.items()}
 
@@ -493,27 +517,58 @@ class PatternFiguresTest(FiguresCase):
                     figures = self.run_with(**{kind: {(edge, column): -0.25}})
                     self.assertAlmostEqual(figures["split_mv"], -250.0, places=2)
 
-    def test_isolation_lead(self):
-        # the smallest lead of the timed reads, SAE at 0.2 VDD after SAISO at 0.8 VDD
-        first, second = self.schedule.timed
-        for edge, other in ((first, second), (second, first)):
+    def test_isolation_lead_is_the_smallest_over_the_reads(self):
+        # SAE at 0.2 VDD after SAISO at 0.8 VDD
+        first, last = first_read(self.schedule), last_read(self.schedule)
+        for edge, other in ((first, last), (last, first)):
             with self.subTest(edge=edge):
                 lead = self.run_with(saiso={edge: SAE_NS - 0.1, other: SAE_NS - 0.15})["isolation_lead_ps"]
                 self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS - 0.1) - SAISO_HIGH_AFTER_NS), places=2)
-        lead = self.run_with(saiso={second: SAE_NS + 0.1})["isolation_lead_ps"]
-        self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS + 0.1) - SAISO_HIGH_AFTER_NS), places=2)
+        lead = self.run_with(saiso={last: SAE_NS + 0.02})["isolation_lead_ps"]
+        self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS + 0.02) - SAISO_HIGH_AFTER_NS), places=2)
         self.assertLess(lead, 0)
 
-    def test_sense_timing_from_the_timed_reads_only(self):
-        figures = self.run_with(saiso={last_read(self.schedule): SAE_NS + 0.1})
-        self.assertAlmostEqual(figures["isolation_lead_ps"], 1e3 * ISOLATION_LEAD_NS, places=2)
-        self.assertAlmostEqual(figures["saiso_lag_ps"], 1e3 * (SAE_NS - SAISO_NS), places=2)
-
-    def test_saiso_lag_is_the_mean_of_the_timed_reads(self):
-        for edge in self.schedule.timed:
+    def test_saiso_lag_is_the_mean_over_the_reads(self):
+        reads = len(self.schedule.reads())
+        for edge in (first_read(self.schedule), last_read(self.schedule)):
             with self.subTest(edge=edge):
                 lag = self.run_with(saiso={edge: SAISO_NS - 0.2})["saiso_lag_ps"]
-                self.assertAlmostEqual(lag, 1e3 * (SAE_NS - SAISO_NS + 0.2 / 2), places=2)
+                self.assertAlmostEqual(lag, 1e3 * (SAE_NS - SAISO_NS + 0.2 / reads), places=2)
+
+    def test_excursion_of_a_holding_bit(self):
+        # edge 49 reads the word that edge 32 left on Q, so every bit holds; edge 17 holds the zeros
+        self.assertEqual(self.clean["q_excursion_pct"], 0.0)
+        self.assertEqual(self.schedule.access_at(49).data, self.schedule.access_at(32).data)
+        for glitch in ({(49, 0): 0.2, (49, 15): 0.05}, {(49, 0): 0.05, (17, 15): 0.2}):
+            with self.subTest(glitch=glitch):
+                self.assertAlmostEqual(self.run_with(glitch=glitch)["q_excursion_pct"], 100 * 0.2 / VDD, places=4)
+
+    def test_read_stepped_coarsely_is_refused(self):
+        # the same piecewise-linear read, whose figures interpolate exactly, left with its ramp corners only
+        for edge in (first_read(self.schedule), last_read(self.schedule)):
+            with self.subTest(edge=edge), self.assertRaisesRegex(MeasureError, f"edge {edge} is not resolved"):
+                self.run_with(coarse={edge})
+
+    def test_one_long_step_across_a_measured_crossing_is_refused(self):
+        edge = first_read(self.schedule) + 5
+        late = toggling_bit(self.schedule, edge, True)
+        crossings = {"SAE at 0.2 VDD": SAE_FIFTH_NS, "SAE at 0.5 VDD": SAE_NS, "SAISO at 0.5 VDD": SAISO_NS,
+                     f"Q{late}'s crossing": 1.7}
+        for what, moment in crossings.items():
+            with self.subTest(what):
+                delays = {(edge, late): 1.7}
+                with self.assertRaisesRegex(MeasureError, f"16 ps solver step across {what}"):
+                    self.run_with(delays=delays, steps={(edge, moment): 0.016})
+                figures = self.run_with(delays=delays, steps={(edge, moment): 0.014})
+                self.assertAlmostEqual(figures["tck_dout_ns"], 1.7, places=4)
+                self.assertAlmostEqual(figures["split_mv"], 1e3 * BITLINE_SPLIT, places=2)
+
+    def test_long_step_between_crossings_is_refused(self):
+        edge = last_read(self.schedule)
+        with self.assertRaisesRegex(MeasureError, "inside its sense window"):
+            self.run_with(steps={(edge, 1.2): 0.05})
+        # the same step after the read's last Q crossing is outside its window
+        self.assertEqual(self.run_with(steps={(edge, 1.7): 0.05})["errors"], 0)
 
     def test_read_power_counts_the_read_cycles_only(self):
         self.assertAlmostEqual(self.run_with(read_current=2.0 * READ_CURRENT)["read_power_mw"],
@@ -605,6 +660,49 @@ class PowerdownFiguresTest(FiguresCase):
         with self.assertRaises(MeasureError):
             self.run_with(silent_sae={last_read(self.schedule)})
 
+    def test_clean_run_has_no_excursion(self):
+        self.assertEqual(self.clean["q_excursion_pct"], 0.0)
+
+    def holding(self, edge, value):
+        """The lowest and highest bits of Q that hold value through the read at edge."""
+        reads = self.schedule.reads()
+        position = [access.edge for access in reads].index(edge)
+        before = reads[position - 1].data if position else 0
+        bits = [bit for bit in range(BITS)
+                if not ((before ^ reads[position].data) >> bit) & 1 and (before >> bit) & 1 == value]
+        return bits[0], bits[-1]
+
+    def test_excursion_is_the_largest_of_a_holding_bit(self):
+        # word 15 read twice, then word 5 with half its bits in common, and the first read after READY
+        repeat, half = last_read(self.schedule) - 1, last_read(self.schedule)
+        self.assertEqual(self.schedule.access_at(repeat).data, self.schedule.access_at(repeat - 1).data)
+        self.assertEqual(bin(self.schedule.access_at(half).data ^ self.schedule.access_at(repeat).data).count("1"), 8)
+        self.assertEqual(self.schedule.resolved, (repeat, half))
+        for edge, values in ((repeat, (0, 1)), (half, (0, 1))):
+            for value in values:
+                low, high = self.holding(edge, value)
+                with self.subTest(edge=edge, value=value):
+                    figures = self.run_with(glitch={(edge, low): 0.09, (edge, high): 0.27})
+                    self.assertAlmostEqual(figures["q_excursion_pct"], 100 * 0.27 / VDD, places=4)
+                    figures = self.run_with(glitch={(edge, low): 0.27, (edge, high): 0.09})
+                    self.assertAlmostEqual(figures["q_excursion_pct"], 100 * 0.27 / VDD, places=4)
+                    self.assertEqual(figures["errors"], 0)
+
+    def test_reads_before_the_last_two_count_errors_only(self):
+        # a glitch or a coarse step in the first read after READY is not judged, a wrong bit is
+        first = first_read(self.schedule)
+        low, _ = self.holding(first, 0)
+        figures = self.run_with(glitch={(first, low): 0.5}, coarse={first})
+        self.assertEqual(figures["q_excursion_pct"], 0.0)
+        self.assertEqual(self.run_with(coarse={first}, wrong={(first, low)})["first_read_errors"], 1)
+
+    def test_read_of_the_same_word_is_held_resolved_after_sae(self):
+        repeat = last_read(self.schedule) - 1
+        with self.assertRaisesRegex(MeasureError, f"edge {repeat} is not resolved"):
+            self.run_with(coarse={repeat})
+        with self.assertRaisesRegex(MeasureError, "inside its sense window"):
+            self.run_with(steps={(repeat, 1.4): 0.05})
+
 
 def run_measure(*arguments, environment=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -690,7 +788,7 @@ def pwl_sources(path):
         if match is None:
             raise AssertionError(f"not a PWL source: {line}")
         signal, node, body = match.groups()
-        if node != (f"{signal.lower()}_s" if signal != "TICK" else "tick"):
+        if node != f"{signal.lower()}_s":
             raise AssertionError(f"V{signal} drives {node}")
         tokens = body.split()
         points = []
@@ -794,7 +892,8 @@ class StimulusTest(unittest.TestCase):
         words[5] = 0x5A5A
         reads = schedule.reads()
         self.assertEqual(reads[0].address, 5)
-        self.assertEqual(sorted(access.address for access in reads), list(range(16)))
+        self.assertEqual(sorted(access.address for access in reads[:16]), list(range(16)))
+        self.assertEqual([access.address for access in reads[15:]], [15, 15, 5])
         for access in reads:
             self.assertEqual(access.data, words[access.address])
 
@@ -817,18 +916,18 @@ class StimulusTest(unittest.TestCase):
         for name in self.schedules:
             self.assertEqual(transitions(self.sources[name]["RST_N"]), [(3.0, 3.2, 1)])
 
-    def test_breakpoints_over_the_timed_reads(self):
-        # 20 ps steps from 0.6 to 3.2 ns after the edges of the two timed reads, all at 0 V
-        schedule = self.schedules["pattern"]
-        ticks = self.sources["pattern"]["TICK"]
-        self.assertEqual({level for _, level in ticks}, {0})
-        times = [time for time, _ in ticks[1:]]
-        self.assertEqual(len(times), 2 * 131)
-        for index, edge in zip(schedule.timed, (times[0], times[131])):
-            self.assertAlmostEqual(edge, schedule.edges[index] + 0.6)
-        self.assertAlmostEqual(times[130], schedule.edges[schedule.timed[0]] + 3.2)
-        self.assertAlmostEqual(times[1] - times[0], 0.02)
-        self.assertNotIn("TICK", self.sources["powerdown"])
+    def test_sources_of_each_bench(self):
+        for name in self.schedules:
+            self.assertEqual(set(self.sources[name]),
+                             set(INPUTS) | {"CLK", "PD", "RST_N", "RESOLVE"} | ({"DIS"} if name == "powerdown" else set()))
+
+    def test_resolve_marks_the_measured_reads(self):
+        # every read of the pattern bench, the last two of the powerdown bench, changing while CLK is low
+        self.assertEqual(self.sources["pattern"]["RESOLVE"], [(0.0, 1)])
+        schedule = self.schedules["powerdown"]
+        edges = [schedule.edges[index] for index in schedule.resolved]
+        self.assertEqual(transitions(self.sources["powerdown"]["RESOLVE"]),
+                         [(edges[0] - 3.0, edges[0] - 2.8, 1), (edges[1] + 7.0, edges[1] + 7.2, 0)])
 
     def test_command_line(self):
         with tempfile.TemporaryDirectory(prefix="wursense_stimulus_") as folder, \

@@ -1,4 +1,4 @@
-"""Known answers of the offset and read-failure model, and its command's bad inputs."""
+"""Known answers of the offset, split and read-failure model, its bench's read figures, and bad inputs."""
 
 import math
 import subprocess
@@ -6,7 +6,7 @@ import sys
 import unittest
 from pathlib import Path
 
-from wursense import model
+from wursense import model, model_bench, waveform
 from wursense.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,11 +73,26 @@ class SpreadTest(unittest.TestCase):
         self.assertAlmostEqual(model.total_sigma_mv(corner()), math.sqrt(10.25), places=9)
 
 
+def full_wordline(item):
+    """The corner with its wordline at VDD from 0 ns and a cell current of 100 uA at any wordline level."""
+    item.wordline_ns, item.wordline_v = [0.0, 1.0], [1.8, 1.8]
+    item.cell_gate_v, item.cell_current_ua = [0.0, 1.8], [100.0, 100.0]
+    return item
+
+
 class SplitTest(unittest.TestCase):
 
-    def test_bitline_ramp(self):
-        # 100 uA into 50 fF is 2 V/ns, with no latch node to charge
+    def test_bitline_follows_the_wordline_ramp(self):
+        # The wordline passes 0.6 V at -1/30 ns and VDD at 0.1 ns, so the current rises at 750 uA/ns and
+        # the 50 fF bitline falls by 7.5 (t + 1/30)^2 V: 133.33 mV at 0.1 ns, then 2 V/ns.
         item = corner()
+        item.latch_ff = 0.0
+        self.assertAlmostEqual(model.bitline_split_mv(item, 0.05), 7500 * (0.05 + 1 / 30) ** 2, delta=0.01)
+        self.assertAlmostEqual(model.bitline_split_mv(item, 0.4), 400 / 3 + 600, delta=0.01)
+
+    def test_full_wordline_from_the_start_is_a_straight_ramp(self):
+        # 100 uA into 50 fF is 2 V/ns from 0 ns
+        item = full_wordline(corner())
         item.latch_ff = 0.0
         self.assertAlmostEqual(model.bitline_split_mv(item, 0.4), 800.0, places=6)
 
@@ -89,17 +104,35 @@ class SplitTest(unittest.TestCase):
     def test_latch_lags_its_bitline_by_its_time_constant(self):
         # a light node, SAISO never rising and no threshold: k (t - tau (1 - exp(-t / tau))) at
         # k = 2 V/ns, tau = 0.1 ns, t = 0.1 ns is 73.6 mV, tau growing a few per cent as the node falls
-        item = corner()
+        item = full_wordline(corner())
         item.latch_ff, item.pass_vth = 0.001, 0.0
         item.isolation_start_ns, item.isolation_end_ns = 10.0, 11.0
         fall = 1000 * (item.vdd - model.develop(item, 0.1)[1])
         self.assertAlmostEqual(fall, 2000 * (0.1 - 0.1 * (1 - math.exp(-1))), delta=4.0)
 
+    def test_saturated_pass_gate(self):
+        # A cell current of 1 A grounds the bitline in the first step, so the pass gate saturates:
+        # dV/dt = -(V - Vth)^2 / (2 tau Vov0), 1/(V - Vth) = 1/1.1 + t/0.22, 366.7 mV at 0.1 ns; the
+        # linear law gives 765 mV
+        item = full_wordline(corner())
+        item.cell_current_ua = [1e6, 1e6]
+        item.isolation_start_ns, item.isolation_end_ns = 10.0, 11.0
+        bitline, node = model.develop(item, 0.1)
+        self.assertEqual(bitline, 0.0)
+        self.assertAlmostEqual(1000 * (item.vdd - node), 1800 - 1000 * (0.7 + 1 / (1 / 1.1 + 0.1 / 0.22)), delta=3.0)
+
+    def test_pass_gate_law(self):
+        self.assertAlmostEqual(model.pass_flow(1.0, 0.5), 0.375)
+        self.assertEqual(model.pass_flow(1.0, 1.0), 0.5)
+        self.assertEqual(model.pass_flow(1.0, 3.0), 0.5)
+        self.assertEqual(model.pass_flow(1.0, 0.0), 0.0)
+        self.assertEqual(model.pass_flow(-0.2, 1.0), 0.0)
+
     def test_pass_gate_off_leaves_the_node(self):
         item = corner()
         item.pass_vth = 2.0
         self.assertEqual(model.latch_split_mv(item), 0.0)
-        self.assertAlmostEqual(model.bitline_split_mv(item, 0.4), 800.0, places=6)
+        self.assertAlmostEqual(model.bitline_split_mv(item, 0.4), 400 / 3 + 600, delta=0.01)
 
     def test_high_node_takes_its_share(self):
         item = corner()
@@ -112,36 +145,152 @@ class SplitTest(unittest.TestCase):
         self.assertLess(model.latch_split_mv(early), model.latch_split_mv(late))
         self.assertEqual(model.split_mv(late), min(model.latch_split_mv(late), model.bitline_split_mv(late, 0.4)))
 
+    def test_tables_interpolate_and_hold_their_ends(self):
+        item = corner()
+        self.assertAlmostEqual(model.wordline_v(item, 0.0), 0.9)
+        self.assertEqual(model.wordline_v(item, -1.0), 0.0)
+        self.assertEqual(model.wordline_v(item, 1.0), 1.8)
+        self.assertAlmostEqual(model.cell_current_ua(item, 1.2), 50.0)
+        self.assertEqual(model.cell_current_ua(item, 0.3), 0.0)
 
-class TailTest(unittest.TestCase):
+
+class FailureTest(unittest.TestCase):
 
     def test_known_tails(self):
-        # Q(5) = 2.8665157e-7; Q(10) and Q(40) from a 50-digit erfc
-        self.assertAlmostEqual(model.log10_tail(5.0), math.log10(2.8665157187919e-7), places=9)
-        self.assertAlmostEqual(model.log10_tail(10.0), -23.118053405486, places=5)
-        self.assertAlmostEqual(model.log10_tail(40.0), -349.437006459346, places=9)
-        self.assertAlmostEqual(model.log10_tail(100.0), -2173.871542869034, places=9)
-
-    def test_no_step_where_the_asymptote_takes_over(self):
-        self.assertAlmostEqual(model.log10_tail(8.0 - 1e-9), model.log10_tail(8.0), places=5)
+        # Q(5) = 2.8665157e-7, Q(8) = 6.2209606e-16; beyond 8 sigma the tail is Q(8), a bound
+        self.assertAlmostEqual(model.tail(5.0) / 2.8665157187919e-7, 1.0, places=9)
+        self.assertAlmostEqual(model.tail(8.0) / 6.220960574271819e-16, 1.0, places=9)
+        self.assertEqual(model.tail(10.0), model.tail(8.0))
+        self.assertEqual(model.tail(300.0), model.tail(8.0))
 
     def test_failure_of_each_data_value(self):
         # mean +10 mV, sigma 10 mV, split 60 mV: a 1 fails at 5 sigma, a 0 at 7 sigma
         ones = model.failure(60.0, 10.0, 10.0, 1.0)
         zeros = model.failure(60.0, 10.0, 10.0, 0.0)
-        self.assertAlmostEqual(ones.log10_column, model.log10_tail(5.0), places=9)
-        self.assertAlmostEqual(zeros.log10_column, model.log10_tail(7.0), places=9)
+        self.assertAlmostEqual(ones.column, model.tail(5.0), places=20)
+        self.assertAlmostEqual(zeros.column, model.tail(7.0), places=20)
         self.assertAlmostEqual(ones.margin_sigma, 5.0)
+        self.assertAlmostEqual(zeros.margin_sigma, 7.0)
+
+    def test_smallest_margin_in_either_order(self):
+        for mean, margin in ((10.0, 5.0), (-10.0, 5.0), (20.0, 4.0), (-20.0, 4.0)):
+            with self.subTest(mean=mean):
+                self.assertAlmostEqual(model.failure(60.0, mean, 10.0, 0.5).margin_sigma, margin)
 
     def test_weighted_by_the_workload(self):
         mixed = model.failure(60.0, 0.0, 10.0, 0.25)
-        self.assertAlmostEqual(mixed.log10_column, model.log10_tail(6.0), places=9)
-        self.assertAlmostEqual(mixed.log10_macro, math.log10(16) + model.log10_tail(6.0), places=9)
+        self.assertAlmostEqual(mixed.column, model.tail(6.0), places=20)
+        # 1 - (1 - p)^16 = 16 p (1 - 7.5 p) for a small p
+        self.assertAlmostEqual(mixed.macro / mixed.column, 16.0 * (1 - 7.5 * model.tail(6.0)), places=12)
 
-    def test_far_margin_is_a_logarithm_not_zero(self):
+    def test_macro_of_a_likely_failure(self):
+        coin = model.failure(0.0, 0.0, 10.0, 1.0)
+        self.assertAlmostEqual(coin.column, 0.5)
+        self.assertAlmostEqual(coin.macro, 1 - 0.5 ** 16)
+
+    def test_inside_eight_sigma_a_number(self):
+        near = model.failure(79.0, 0.0, 10.0, 1.0)
+        self.assertFalse(near.bounded)
+        self.assertEqual(near.words(), f"{model.tail(7.9):.2g} a read and column, "
+                                       f"{16 * model.tail(7.9):.2g} a read of the macro (margin 7.9 sigma)")
+        self.assertNotIn("below", near.words())
+
+    def test_beyond_eight_sigma_a_bound(self):
+        far = model.failure(81.0, 0.0, 10.0, 1.0)
+        self.assertTrue(far.bounded)
+        self.assertEqual(far.column, model.tail(8.0))
+        self.assertEqual(far.words(), "below 6.2e-16 a read and column, below 1e-14 a read of the macro "
+                                      "(margin 8.1 sigma; the Gaussian tail is not taken beyond 8 sigma)")
+
+    def test_far_margin_prints_no_tiny_number(self):
         far = model.failure(900.0, -20.0, 3.0, 0.8)
-        self.assertTrue(math.isfinite(far.log10_column))
-        self.assertLess(far.log10_column, -10000)
+        self.assertAlmostEqual(far.margin_sigma, 880 / 3)
+        self.assertTrue(far.words().startswith("below 6.2e-16 a read and column"))
+        self.assertIn("margin 293.3 sigma", far.words())
+
+    def test_other_value_beyond_the_limit_counts_at_the_limit(self):
+        # a 1 at 5 sigma, a 0 at 30 sigma taken at Q(8)
+        mixed = model.failure(160.0, 110.0, 10.0, 0.8)
+        self.assertFalse(mixed.bounded)
+        self.assertAlmostEqual(mixed.column, 0.8 * model.tail(5.0) + 0.2 * model.tail(8.0), places=22)
+
+    def test_bad_inputs_fail(self):
+        with self.assertRaisesRegex(ModelError, "outside 0 to 1"):
+            model.failure(60.0, 0.0, 10.0, 1.5)
+        with self.assertRaisesRegex(ModelError, "not above 0"):
+            model.failure(60.0, 0.0, 0.0, 0.5)
+
+
+def ramp(start_ns, stop_ns, low=0.0, high=1.0):
+    return lambda time_ns: low + (high - low) * min(max((time_ns - start_ns) / (stop_ns - start_ns), 0.0), 1.0)
+
+
+def read_wave(latch0=0.7, latch1=0.75, bitline0=0.2, step_ps=5.0, drop=None, sae=1.0):
+    """Waveforms of a read at VDD = 1 V: the wordline crosses 5% at 0.51 ns and half VDD at 0.6 ns, SAISO
+    half and 0.8 VDD at 0.85 and 0.88 ns, SAE 0.2 and half VDD at 0.94 and 1.0 ns. Column 0 reads 0, so
+    BL0 and SAOUT fall to the levels given; column 1 reads 1, so BLB1 and SAOUTB fall."""
+    traces = {"v(wl0)": ramp(0.5, 0.7), "v(saiso)": ramp(0.8, 0.9), "v(sae)": ramp(0.9, 1.1, 0.0, sae),
+              "v(bl0)": ramp(0.6, 1.0, 1.0, bitline0), "v(blb0)": ramp(0.0, 1.0, 1.0, 1.0),
+              "v(bl1)": ramp(0.0, 1.0, 1.0, 1.0), "v(blb1)": ramp(0.6, 1.0, 1.0, 0.1),
+              "v(xcp0.a0)": ramp(0.6, 0.94, 1.0, latch0), "v(xcp0.b0)": ramp(0.0, 1.0, 1.0, 1.0),
+              "v(xcp0.a1)": ramp(0.0, 1.0, 1.0, 1.0), "v(xcp0.b1)": ramp(0.6, 0.94, 1.0, latch1)}
+    time = [index * step_ps * 1e-12 for index in range(int(2000 / step_ps) + 1)]
+    columns = {name: [trace(moment * 1e9) for moment in time] for name, trace in traces.items() if name != drop}
+    return waveform.Waveforms(time, columns)
+
+
+BITLINES = {"BL0": "BL0", "BLB0": "BLB0", "BL1": "BL1", "BLB1": "BLB1"}
+LATCHES = [("a0", "b0"), ("a1", "b1")]
+
+
+class ReadFiguresTest(unittest.TestCase):
+
+    def test_crossings_from_the_wordline(self):
+        read = model_bench.read_figures(read_wave(), 1.0, BITLINES, LATCHES)
+        for name, time_ns in (("saiso_50", 0.25), ("saiso_80", 0.28), ("sae_20", 0.34), ("sae_50", 0.4)):
+            self.assertAlmostEqual(read.crossings[name], time_ns, places=9)
+
+    def test_wordline_table(self):
+        read = model_bench.read_figures(read_wave(), 1.0, BITLINES, LATCHES)
+        # from the 10 ps tick at or before the 5% crossing (-0.09 ns) to the one at or after SAE's half (0.4 ns)
+        self.assertAlmostEqual(read.wordline_ns[0], -0.09, places=9)
+        self.assertAlmostEqual(read.wordline_ns[-1], 0.4, places=9)
+        self.assertAlmostEqual(read.wordline_ns[1] - read.wordline_ns[0], 0.01, places=12)
+        levels = dict(zip((round(time, 3) for time in read.wordline_ns), read.wordline_v))
+        self.assertAlmostEqual(levels[0.0], 0.5, places=9)
+        self.assertAlmostEqual(levels[-0.05], 0.25, places=9)
+        self.assertAlmostEqual(levels[0.1], 1.0, places=9)
+
+    def test_splits_signed_by_data_in_either_order(self):
+        # SAOUT at 0.7 V for a 0 and SAOUTB at 0.75 V for a 1 when SAE passes 0.2 VDD, then the other way
+        read = model_bench.read_figures(read_wave(0.7, 0.75), 1.0, BITLINES, LATCHES)
+        self.assertAlmostEqual(read.column_split_mv[0], 300.0, places=6)
+        self.assertAlmostEqual(read.column_split_mv[1], 250.0, places=6)
+        read = model_bench.read_figures(read_wave(0.75, 0.7), 1.0, BITLINES, LATCHES)
+        self.assertAlmostEqual(read.column_split_mv[0], 250.0, places=6)
+        self.assertAlmostEqual(read.column_split_mv[1], 300.0, places=6)
+
+    def test_bitline_split_when_smaller(self):
+        # BL0 falls from 1 V at 0.6 ns to 0.9 V at 1.0 ns: 100 mV at SAE's half, below the latch's 300 mV
+        read = model_bench.read_figures(read_wave(bitline0=0.9), 1.0, BITLINES, LATCHES)
+        self.assertAlmostEqual(read.column_split_mv[0], 100.0, places=6)
+
+    def test_wrong_side_reads_negative(self):
+        swapped = [("b0", "a0"), ("a1", "b1")]
+        read = model_bench.read_figures(read_wave(), 1.0, BITLINES, swapped)
+        self.assertAlmostEqual(read.column_split_mv[0], -300.0, places=6)
+
+    def test_missing_trace_fails(self):
+        with self.assertRaisesRegex(model_bench.BenchError, "no xcp0.b1"):
+            model_bench.read_figures(read_wave(drop="v(xcp0.b1)"), 1.0, BITLINES, LATCHES)
+
+    def test_coarse_step_fails(self):
+        with self.assertRaisesRegex(model_bench.BenchError, "on a step of 20.0 ps"):
+            model_bench.read_figures(read_wave(step_ps=20.0), 1.0, BITLINES, LATCHES)
+
+    def test_sae_that_never_rises_fails(self):
+        with self.assertRaisesRegex(model_bench.BenchError, "sae does not rise through 0.2 VDD"):
+            model_bench.read_figures(read_wave(sae=0.15), 1.0, BITLINES, LATCHES)
 
 
 class CommandTest(unittest.TestCase):
@@ -157,8 +306,22 @@ class CommandTest(unittest.TestCase):
         # time zero: 15.69 + 6.1 sqrt(10.25); aged: -15.69 + 33
         self.assertIn(f"offset spec time zero: {15.686 + 6.1 * math.sqrt(10.25):.2f} mV", result.stdout)
         self.assertIn(f"offset spec aged: {17.314 + 6.1 * math.sqrt(10.25):.2f} mV", result.stdout)
-        self.assertRegex(result.stdout, r"bitline split at SAE: \d+\.\d mV")
-        self.assertRegex(result.stdout, r"read failure rate aged: log10 -\d+\.\d per read and column")
+        self.assertIn(f"bitline split at SAE: {model.split_mv(corner()):.1f} mV", result.stdout)
+        # 140.7 mV of split is 48.8 sigma from the mean at time zero and 38.5 sigma aged
+        self.assertIn("read failure rate time zero: below 6.2e-16 a read and column, below 1e-14 a read of the "
+                      "macro (margin 48.8 sigma; the Gaussian tail is not taken beyond 8 sigma)", result.stdout)
+        self.assertIn("read failure rate aged: below 6.2e-16 a read and column", result.stdout)
+        self.assertNotRegex(result.stdout, r"e-\d\d\d")
+
+    def test_prints_a_number_inside_eight_sigma(self):
+        # skew 0.2 puts the mean at -133.3 mV, so a 0 fails at (split - 133.3 mV) / sigma
+        result = self.command("--skew", "0.2", "--read1", "0")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        margin = (model.split_mv(corner()) - 800 * 0.2 / 1.2) / math.sqrt(10.25)
+        self.assertAlmostEqual(margin, 2.3, delta=0.05)
+        self.assertIn(f"read failure rate time zero: {model.tail(margin):.2g} a read and column, "
+                      f"{1 - (1 - model.tail(margin)) ** 16:.2g} a read of the macro (margin {margin:.1f} sigma)",
+                      result.stdout)
 
     def test_bad_inputs_print_no_figure(self):
         cases = [(("--skew", "-0.1", "--read1", "0.8"), "--skew"),
@@ -175,7 +338,12 @@ class CommandTest(unittest.TestCase):
     def test_missing_garbled_or_short_parameter_file(self):
         for name, message in (("model_parameters_missing.toml", "no parameter file"),
                               ("model_parameters_garbled.toml", "not a readable parameter file"),
-                              ("model_parameters_short.toml", "fingers")):
+                              ("model_parameters_short.toml", "fingers"),
+                              ("model_parameters_no_wordline.toml", "wordline_ns is missing"),
+                              ("model_parameters_wordline_short.toml", "wordline_ns has 3 values and wordline_v 2"),
+                              ("model_parameters_gate_falling.toml", "cell_gate_v does not rise"),
+                              ("model_parameters_current_words.toml", "cell_current_ua: value is missing or not a number"),
+                              ("model_parameters_late_wordline.toml", "does not span its half-VDD crossing")):
             with self.subTest(name=name):
                 result = self.command("--skew", "0.1", "--read1", "0.8", parameters=CASES / name)
                 self.assertEqual(result.returncode, 1)

@@ -1,5 +1,7 @@
 """Offset bisection: the step log checks and short ngspice runs at tt."""
 
+import contextlib
+import io
 import os
 import subprocess
 import sys
@@ -103,8 +105,57 @@ class StepLogTest(unittest.TestCase):
             self.check("steps_delvto_drift.log")
 
     def test_unresolved_step(self):
+        # the last step is logged as decided, and its outputs are 0.1 V apart
         with self.assertRaisesRegex(OffsetError, "did not resolve by 30 ns"):
             self.check("steps_unresolved.log")
+
+    def test_undecided_middle_step(self):
+        # skew1 is undecided at step 7, code -160, and parked at the top of the bracket from step 8;
+        # skew goes on to codes -151 and -150
+        searches = offset.read_steps((CASES / "steps_undecided.log").read_text(), ["skew", "skew1"], 1.8)
+        self.assertEqual(searches["skew1"], offset.Search(-25.0, 7, 30.0))
+        self.assertAlmostEqual(searches["skew"].offset_mv, -23.515625)
+        self.assertIsNone(searches["skew"].undecided_step)
+
+    def test_undecided_in_either_amplifier(self):
+        text = (CASES / "steps_undecided.log").read_text()
+        swapped = text.replace("step skew1 ", "step other ").replace("step skew ", "step skew1 ").replace(
+            "step other ", "step skew ")
+        offsets = offset.check_steps(swapped, ["skew", "skew1"], 1.8)
+        self.assertAlmostEqual(offsets["skew"], -25.0)
+        self.assertAlmostEqual(offsets["skew1"], -23.515625)
+
+    def test_undecided_bracket_end(self):
+        with self.assertRaisesRegex(OffsetError, r"skew1 did not resolve by 30 ns at 160.0000 mV.*bracket end"):
+            self.check("steps_undecided_bracket.log", tags=("skew", "skew1"))
+
+    def test_undecided_search_that_goes_on(self):
+        with self.assertRaisesRegex(OffsetError, "line 19: skew1 is not parked"):
+            self.check("steps_undecided_not_parked.log", tags=("skew", "skew1"))
+
+    def test_parked_at_the_low_end(self):
+        with self.assertRaisesRegex(OffsetError, "line 19: skew1 is not parked at code 1024"):
+            self.check("steps_parked_low.log", tags=("skew", "skew1"))
+
+    def test_parked_before_any_undecided_step(self):
+        with self.assertRaisesRegex(OffsetError, "line 17: skew1 is parked with no undecided step"):
+            self.check("steps_parked_early.log", tags=("skew", "skew1"))
+
+    def test_undecided_mark_on_resolved_outputs(self):
+        with self.assertRaisesRegex(OffsetError, "line 17: skew1 is marked undecided"):
+            self.check("steps_undecided_resolved.log", tags=("skew", "skew1"))
+
+    def test_parked_step_unresolved(self):
+        with self.assertRaisesRegex(OffsetError, "skew1 did not resolve by 30 ns at 160.0000 mV.*parked"):
+            self.check("steps_parked_unresolved.log", tags=("skew", "skew1"))
+
+    def test_line_without_mark(self):
+        with self.assertRaisesRegex(OffsetError, "line 2 is not understood"):
+            self.check("steps_unmarked.log")
+
+    def test_amplifier_missing_from_the_log(self):
+        with self.assertRaisesRegex(OffsetError, "after 0 steps of skew1"):
+            self.check("steps_skewed.log", tags=("skew", "skew1"))
 
     def test_bracket_not_crossed(self):
         with self.assertRaisesRegex(OffsetError, "outside the bracket"):
@@ -147,6 +198,36 @@ class TimingLogTest(unittest.TestCase):
     def test_crossing_after_the_run(self):
         with self.assertRaisesRegex(OffsetError, "outside the run"):
             offset.check_timing((CASES / "timing.log").read_text(), 0.8)
+
+
+class DeckTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.library = netlist.read_files([ROOT / "cells" / f"{name}.spice" for name in
+                                          ("column_pair", "precharge", "write_driver", "sense_amp")])
+
+    def test_run_stopper_waits_for_every_amplifier(self):
+        bench = offset.plan(self.library, offset.SKEWED, columns=offset.COLUMNS)
+        line = offset.resolved_line(bench.amplifiers, 1.8)
+        self.assertIn("min(abs(v(skew_out0) - v(skew_outb0)), abs(v(skew_out1) - v(skew_outb1)))", line)
+
+    def test_each_column_has_its_own_sources(self):
+        bench = offset.plan(self.library, offset.SKEWED, columns=offset.COLUMNS)
+        lines = offset.control_step(bench.slices, bench.amplifiers, offset.Timing())
+        self.assertIn("alter @vskewbl0[dc] = skew_high", lines)
+        self.assertIn("alter @vskewbl1[dc] = skew1_high", lines)
+        self.assertIn("alter @vskewblb1[dc] = skew1_low", lines)
+
+        # a column that is not measured follows column 0
+        bench = offset.plan(self.library, offset.SKEWED)
+        lines = offset.control_step(bench.slices, bench.amplifiers, offset.Timing())
+        self.assertIn("alter @vskewbl1[dc] = skew_high", lines)
+        self.assertIn("alter @vskewblb1[dc] = skew_low", lines)
+
+    def test_columns_without_amplifier_0(self):
+        with self.assertRaisesRegex(OffsetError, "must include 0"):
+            offset.plan(self.library, offset.SKEWED, columns=(1,))
 
 
 class SenseLoadTest(unittest.TestCase):
@@ -213,21 +294,58 @@ class SimulationTest(unittest.TestCase):
         return bench_environment(path, **options)
 
     def test_one_sided_delvto_flips_sign(self):
-        # Mdown gates see the input 1:1, so +20 mV of threshold on SAOUT needs -20 mV in, on SAOUTB +20 mV
+        # Mdown gates see the input 1:1, so +20 mV of threshold on SAOUT needs -20 mV in, on SAOUTB +20 mV;
+        # amplifier 1 of dn is left alone, and its own sources keep it near the balanced cell's 0 mV
         env = self.environment("flip")
         offsets, _ = offset.measure([("dn", "column_pair_balanced"), ("dnb", "column_pair_balanced")], env,
-                                 shifts=[Shift("dn", "n", "SAOUT", "SAOUTB", 0.020, offset.FINGERS),
-                                         Shift("dnb", "n", "SAOUTB", "SAOUT", 0.020, offset.FINGERS)])
+                                    shifts=[Shift("dn", "n", "SAOUT", "SAOUTB", 0.020, offset.FINGERS),
+                                            Shift("dnb", "n", "SAOUTB", "SAOUT", 0.020, offset.FINGERS),
+                                            Shift("dnb", "n", "SAOUT", "SAOUTB", 0.020, offset.FINGERS, 1)],
+                                    columns=offset.COLUMNS)
+        self.assertEqual(set(offsets), {"dn", "dn1", "dnb", "dnb1"})
         self.assertLess(offsets["dn"], 0)
         self.assertGreater(offsets["dnb"], 0)
-        for tag in offsets:
-            self.assertAlmostEqual(abs(offsets[tag]), 20.0, delta=5.0, msg=tag)
+        self.assertLess(offsets["dnb1"], 0)
+        for name in ("dn", "dnb", "dnb1"):
+            self.assertAlmostEqual(abs(offsets[name]), 20.0, delta=5.0, msg=name)
+        self.assertLess(abs(offsets["dn1"]), 2.0)
+
+    def test_undecided_step_ends_the_search(self):
+        # With a read of 1.7 ns the steps near each trip point are cut short, where the full reads take
+        # about 2 ns; the bracket ends decide by 1 ns. The run stopper waits for both amplifiers, so a full
+        # run leaves neither undecided.
+        full = offset.Testbench(offset.SKEWED, self.environment("full", mismatch=True), columns=offset.COLUMNS)
+        complete, _ = full.search()
+        self.assertEqual([found.undecided_step for found in complete.values()], [None, None])
+
+        env = self.environment("short", mismatch=True)
+        short = offset.Testbench(offset.SKEWED, env, timing=offset.Timing(read_ns=1.7), columns=offset.COLUMNS)
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            cut, _ = short.search()
+        undecided = [name for name, found in cut.items() if found.undecided_step is not None]
+        self.assertTrue(undecided)
+        self.assertEqual(offset.undecided(cut), len(undecided))
+        for name, found in cut.items():
+            if name in undecided:
+                self.assertIn(f"{name} was still undecided after 1.7 ns at step {found.undecided_step}",
+                              errors.getvalue())
+                self.assertAlmostEqual(found.offset_mv, complete[name].offset_mv, delta=1.0, msg=name)
+            else:
+                self.assertEqual(found.offset_mv, complete[name].offset_mv, msg=name)
+
+        # every later step of an undecided amplifier is parked at the top of the bracket
+        lines = (Path(env["SIGNOFF_DIR"]) / offset.STEP_LOG).read_text().splitlines()[1:]
+        for name in undecided:
+            steps = [line.split() for line in lines if line.split()[1] == name]
+            after = steps[cut[name].undecided_step + 1:]
+            self.assertTrue(all(words[3] == str(offset.HALF_CODES) and words[9] == "parked" for words in after))
 
     def test_sae_held_low(self):
         # the replica's wordline rises long after the last read, so SAE never turns the tail on
         env = self.environment("sae")
-        with self.assertRaisesRegex(OffsetError, "did not resolve"):
-            offset.measure(offset.SKEWED, env, timing=offset.Timing(wordline_ns=1e6))
+        with self.assertRaisesRegex(OffsetError, "did not resolve.*bracket end"):
+            offset.measure(offset.SKEWED, env, timing=offset.Timing(wordline_ns=1e6), columns=offset.COLUMNS)
 
     def test_offset_outside_bracket(self):
         env = self.environment("bracket")
@@ -240,14 +358,16 @@ class SimulationTest(unittest.TestCase):
         result = run_command("skewed", flat)
         self.assertEqual(result.returncode, 0, result.stderr)
         printed = dict((word.strip() for word in line.split("=")) for line in result.stdout.splitlines())
-        self.assertEqual(sorted(printed), ["isolation_lead_ps", "offset_mv", "sae_edge_ps", "saiso_lag_ps"])
-        value = printed["offset_mv"]
+        self.assertEqual(sorted(printed), ["isolation_lead_ps", "offset1_mv", "offset_mv", "sae_edge_ps",
+                                           "saiso_lag_ps", "undecided", "undecided0", "undecided1"])
 
         deck = (Path(flat["SIGNOFF_DIR"]) / offset.DECK).read_text()
         self.assertNotIn(str(offset.CELL_FILES["column_pair"]), deck)
 
         hierarchical = offset.measure_skewed(self.environment("hierarchical"))
-        self.assertAlmostEqual(float(value), hierarchical["offset_mv"], delta=0.5)
+        for name in ("offset_mv", "offset1_mv"):
+            self.assertAlmostEqual(float(printed[name]), hierarchical[name], delta=0.5, msg=name)
+        self.assertEqual(float(printed["undecided"]), 0)
 
     def test_command_fails_without_buffer(self):
         env = self.environment("nobuffer", buffer=False)

@@ -19,6 +19,10 @@ SAE_START_SHARE = 0.2
 # SAE's edge runs from a tenth to half of VDD; the pass gates count as off once SAISO passes 0.8 VDD
 SAE_EDGE_SHARE = 0.1
 SAISO_OFF_SHARE = 0.8
+# Between breakpoints ngspice can cross a whole sense window in two or three steps, and a figure read
+# there is an interpolation. Every solver step from a read's first measured crossing to its last must
+# be this short, or the read is refused.
+MAX_STEP_S = 15e-12
 
 
 class MeasureError(Exception):
@@ -81,8 +85,27 @@ def _sample_time(schedule, index):
     return (schedule.edges[index] + PERIOD_NS - SAMPLE_BEFORE_EDGE_NS) * NS
 
 
+def _resolved(wave, edge, crossings, start, stop):
+    """Refuses a read whose solver steps between start and stop, or across any of its crossings, exceed MAX_STEP_S."""
+    for what, moment in crossings.items():
+        span = wave.span(moment)
+        if span > MAX_STEP_S:
+            raise MeasureError(f"the read at edge {edge} is not resolved: a {1e12 * span:.0f} ps solver step "
+                               f"across {what} at {moment / NS:.4f} ns")
+    span, moment = wave.longest_step(start, stop)
+    if span > MAX_STEP_S:
+        raise MeasureError(f"the read at edge {edge} is not resolved: a {1e12 * span:.0f} ps solver step "
+                           f"at {moment / NS:.4f} ns inside its sense window")
+
+
+def read_errors(wave, schedule, vdd, reads):
+    """Bits read wrong in each read, from Q just before the next edge."""
+    return [_errors(_bits(wave, _sample_time(schedule, access.edge), vdd), access.data) for access in reads]
+
+
 def read_results(wave, schedule, vdd, reads):
-    """Per read: errors, the slowest toggling bit's access time, and the smallest signed split."""
+    """Per read: errors, the slowest toggling bit's access time, the smallest signed split and the largest
+    excursion of a holding bit of Q, each from a sense window whose every solver step is resolved."""
     results = []
     for access in reads:
         clock = _clock_edge(wave, schedule, access.edge, vdd)
@@ -90,23 +113,30 @@ def read_results(wave, schedule, vdd, reads):
         before = _bits(wave, clock, vdd)
         after = _bits(wave, sample, vdd)
 
+        crossings = {}
+        for name, share in (("SAISO", 0.5), ("SAISO", SAISO_OFF_SHARE), ("SAE", SAE_EDGE_SHARE),
+                            ("SAE", SAE_START_SHARE), ("SAE", 0.5)):
+            moment = wave.crossing(name.lower(), share * vdd, True, clock, sample)
+            if moment is None:
+                raise MeasureError(f"SAE or SAISO did not rise in the read at edge {access.edge}")
+            crossings[f"{name} at {share:g} VDD"] = moment
+        sae = crossings["SAE at 0.5 VDD"]
+        start = crossings[f"SAE at {SAE_START_SHARE:g} VDD"]
+
         access_ns = 0.0
+        holding = []
         for bit in range(BITS):
             want = (access.data >> bit) & 1
             if ((before >> bit) & 1) == want:
+                holding.append(bit)
                 continue
             moment = wave.crossing(f"q{bit}", vdd / 2, bool(want), clock, sample)
+            if moment is not None:
+                crossings[f"Q{bit}'s crossing"] = moment
             # a bit that has not switched by the sampling point is slower than the whole window
             delay = (moment if moment is not None else sample) - clock
             access_ns = max(access_ns, delay / NS)
 
-        sae = wave.crossing("sae", vdd / 2, True, clock, sample)
-        start = wave.crossing("sae", SAE_START_SHARE * vdd, True, clock, sample)
-        edge = wave.crossing("sae", SAE_EDGE_SHARE * vdd, True, clock, sample)
-        isolation = wave.crossing("saiso", vdd / 2, True, clock, sample)
-        isolated = wave.crossing("saiso", SAISO_OFF_SHARE * vdd, True, clock, sample)
-        if None in (sae, start, edge, isolation, isolated):
-            raise MeasureError(f"SAE or SAISO did not rise in the read at edge {access.edge}")
         split = None
         for column in range(COLUMNS):
             sign = 1.0 if (access.data >> column) & 1 else -1.0
@@ -114,17 +144,37 @@ def read_results(wave, schedule, vdd, reads):
             latch = sign * (wave.value(f"saout{column}", start) - wave.value(f"saoutb{column}", start))
             smallest = min(bitline, latch)
             split = smallest if split is None else min(split, smallest)
+
+        excursion = 0.0
+        for bit in holding:
+            rail = vdd if (access.data >> bit) & 1 else 0.0
+            excursion = max(excursion, wave.deviation(f"q{bit}", rail, clock, sample))
+
         results.append(
             {
                 "edge": access.edge,
                 "errors": _errors(after, access.data),
                 "access_ns": access_ns,
                 "split_v": split,
-                "isolation_lead_s": start - isolated,
-                "sae_edge_s": sae - edge,
-                "saiso_lag_s": sae - isolation,
+                "isolation_lead_s": start - crossings[f"SAISO at {SAISO_OFF_SHARE:g} VDD"],
+                "sae_edge_s": sae - crossings[f"SAE at {SAE_EDGE_SHARE:g} VDD"],
+                "saiso_lag_s": sae - crossings["SAISO at 0.5 VDD"],
+                "excursion_v": excursion,
+                "crossings": crossings,
+                "toggled": len(holding) < BITS,
             }
         )
+
+    # A read that toggles no bit is held resolved from its first crossing to as long after SAE as the
+    # toggling reads take to their last Q crossing (the median), since its holding bits could move until then.
+    lags = sorted(max(r["crossings"].values()) - r["crossings"]["SAE at 0.5 VDD"] for r in results if r["toggled"])
+    if not lags:
+        raise MeasureError("no read toggles a bit of Q, so no sense window is known")
+    lag = lags[len(lags) // 2]
+    for result in results:
+        moments = result["crossings"]
+        stop = max(moments.values()) if result["toggled"] else moments["SAE at 0.5 VDD"] + lag
+        _resolved(wave, result["edge"], moments, min(moments.values()), stop)
     return results
 
 
@@ -148,11 +198,7 @@ def check_clock(wave, schedule, vdd):
 
 def pattern_figures(wave, schedule, vdd):
     check_clock(wave, schedule, vdd)
-    reads = read_results(wave, schedule, vdd, schedule.reads())
-    # sense timing from the reads that the stimulus resolves finely
-    timed = [r for r in reads if r["edge"] in schedule.timed]
-    if not timed:
-        raise MeasureError("the schedule has no timed read")
+    reads = read_results(wave, schedule, vdd, schedule.resolved_reads())
     windows = [(schedule.edges[r["edge"]] * NS, (schedule.edges[r["edge"]] + PERIOD_NS) * NS) for r in reads]
     current = sum(wave.average("isup", start, stop) for start, stop in windows) / len(windows)
     return {
@@ -160,16 +206,18 @@ def pattern_figures(wave, schedule, vdd):
         "hold_errors": hold_errors(wave, schedule, vdd),
         "tck_dout_ns": max(r["access_ns"] for r in reads),
         "split_mv": 1e3 * min(r["split_v"] for r in reads),
-        "isolation_lead_ps": 1e12 * min(r["isolation_lead_s"] for r in timed),
-        "sae_edge_ps": 1e12 * sum(r["sae_edge_s"] for r in timed) / len(timed),
-        "saiso_lag_ps": 1e12 * sum(r["saiso_lag_s"] for r in timed) / len(timed),
+        "isolation_lead_ps": 1e12 * min(r["isolation_lead_s"] for r in reads),
+        "sae_edge_ps": 1e12 * sum(r["sae_edge_s"] for r in reads) / len(reads),
+        "saiso_lag_ps": 1e12 * sum(r["saiso_lag_s"] for r in reads) / len(reads),
         "read_power_mw": 1e3 * vdd * current,
+        "q_excursion_pct": 100 * max(r["excursion_v"] for r in reads) / vdd,
     }
 
 
 def powerdown_figures(wave, schedule, vdd):
     check_clock(wave, schedule, vdd)
-    reads = read_results(wave, schedule, vdd, schedule.reads())
+    errors = read_errors(wave, schedule, vdd, schedule.reads())
+    resolved = read_results(wave, schedule, vdd, schedule.resolved_reads())
     start, stop = schedule.current_window
     current = wave.average("isup", start * NS, stop * NS)
 
@@ -177,7 +225,7 @@ def powerdown_figures(wave, schedule, vdd):
     pd_fall = wave.crossing("pd", vdd / 2, False, release - NS, release + NS)
     if pd_fall is None:
         raise MeasureError("PD did not fall at its release")
-    first_read_edge = reads[0]["edge"]
+    first_read_edge = schedule.reads()[0].edge
     ready = wave.crossing("ready", vdd / 2, True, pd_fall, schedule.edges[first_read_edge] * NS)
     if ready is None:
         raise MeasureError("READY did not rise before the first read")
@@ -188,11 +236,12 @@ def powerdown_figures(wave, schedule, vdd):
     )
     return {
         "pd_current_ua": 1e6 * current,
-        "errors": sum(r["errors"] for r in reads),
-        "first_read_errors": reads[0]["errors"],
+        "errors": sum(errors),
+        "first_read_errors": errors[0],
         "ready_ns": (ready - pd_fall) / NS,
         "droop_mv": 1e3 * droop,
         "vddp_release_mv": 1e3 * wave.value("vddp", release),
+        "q_excursion_pct": 100 * max(r["excursion_v"] for r in resolved) / vdd,
     }
 
 

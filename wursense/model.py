@@ -4,6 +4,7 @@
 """
 
 import argparse
+import bisect
 import math
 import sys
 import tomllib
@@ -25,10 +26,16 @@ READ0_GROUPS = ("mup_saoutb", "mdown_saout")
 
 CORNER_KEYS = {
     "vdd": "V", "veff": "V", "skew_ratio": "", "sensitivity": {}, "fingers": {}, "finger_sigma_mv": {},
-    "noise_mv": "mV", "cell_current_ua": "uA", "bitline_ff": "fF", "develop_ns": "ns",
+    "noise_mv": "mV", "bitline_ff": "fF", "develop_ns": "ns",
     "isolation_start_ns": "ns", "isolation_end_ns": "ns", "latch_sample_ns": "ns", "pass_vth": "V",
     "latch_tau_ns": "ns", "latch_ff": "fF", "high_node_pull": "",
 }
+# tables of (x, y) pairs, x rising: the wordline against time from its half-VDD crossing, and the cell's
+# read current against the wordline
+TABLES = (("wordline_ns", "wordline_v"), ("cell_gate_v", "cell_current_ua"))
+
+# The Gaussian tail is taken to hold up to this margin; beyond it a failure rate is a bound, never a number.
+TAIL_LIMIT_SIGMA = 8.0
 
 
 class ModelError(Exception):
@@ -46,7 +53,10 @@ class Corner:
     fingers: dict
     finger_sigma_mv: dict
     noise_mv: float
-    cell_current_ua: float
+    wordline_ns: list
+    wordline_v: list
+    cell_gate_v: list
+    cell_current_ua: list
     bitline_ff: float
     develop_ns: float
     isolation_start_ns: float
@@ -107,9 +117,25 @@ def total_sigma_mv(corner):
 STEP_NS = 0.001
 
 
-def pass_overdrive_v(corner, node_v, time_ns):
-    """How far the pmos pass gate is on: the latch node is its source, SAISO its gate."""
-    return node_v - saiso_v(corner, time_ns) - corner.pass_vth
+def interpolate(xs, ys, x):
+    """Linear interpolation in a table whose xs rise, held at its first and last values outside it."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    index = bisect.bisect_right(xs, x)
+    share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+    return ys[index - 1] + share * (ys[index] - ys[index - 1])
+
+
+def wordline_v(corner, time_ns):
+    """The read wordline a time after it crosses half VDD."""
+    return interpolate(corner.wordline_ns, corner.wordline_v, time_ns)
+
+
+def cell_current_ua(corner, wordline):
+    """The bitcell's read current with its wordline at a level, bitlines at VDD."""
+    return interpolate(corner.cell_gate_v, corner.cell_current_ua, wordline)
 
 
 def saiso_v(corner, time_ns):
@@ -118,33 +144,46 @@ def saiso_v(corner, time_ns):
     return corner.vdd * min(max(share, 0.0), 1.0)
 
 
-def develop(corner, until_ns):
-    """Bitline and low latch node after a time from the wordline's rise, in V.
+def pass_flow(overdrive, drop):
+    """Square-law channel current of the pmos pass gate, in units of its k: triode while the drop across it
+    is below its overdrive, saturated beyond."""
+    if overdrive <= 0:
+        return 0.0
+    if drop >= overdrive:
+        return overdrive * overdrive / 2
+    return overdrive * drop - drop * drop / 2
 
-    The cell current I discharges the bitline C_BL, which also charges the latch node C_n through
-    the pass gate. The pass gate's time constant tau0, measured with SAISO low, grows as its
-    overdrive falls, so the node is let go gradually as SAISO rises:
-        C_BL dV_BL/dt = -I - C_n dV_n/dt,   dV_n/dt = (V_BL - V_n) / tau,   tau = tau0 Vov0 / Vov
+
+def develop(corner, until_ns):
+    """Bitline and low latch node a time after the wordline crosses half VDD, in V.
+
+    The cell current I follows the wordline and discharges the bitline C_BL, which also discharges the
+    latch node C_n through the pass gate. The pass gate's source is the higher of the two, its gate SAISO,
+    and its k is found from tau0, the time constant measured with SAISO low and both sides at VDD:
+        C_BL dV_BL/dt = -I(V_WL(t)) - C_n dV_n/dt
+        dV_n/dt = -f(Vov, V_n - V_BL) / (tau0 Vov0),   f(Vov, Vsd) = Vov Vsd - Vsd^2/2, or Vov^2/2 beyond Vov
     """
     vdd = corner.vdd
-    current = corner.cell_current_ua * 1e-6 * 1e-9  # C/ns
     bitline_f, node_f = corner.bitline_ff * 1e-15, corner.latch_ff * 1e-15
-    full = pass_overdrive_v(corner, vdd, 0.0)
-    bitline_v = node_v = vdd
-    time_ns = 0.0
+    full = vdd - corner.pass_vth
+    bitline = node = vdd
+    time_ns = corner.wordline_ns[0]
     while time_ns < until_ns:
         step = min(STEP_NS, until_ns - time_ns)
-        overdrive = pass_overdrive_v(corner, node_v, time_ns)
-        node_slope = (bitline_v - node_v) * overdrive / (corner.latch_tau_ns * full) if overdrive > 0 else 0.0
+        # the current at the step's middle, so that a wordline ramp is integrated exactly
+        current = cell_current_ua(corner, wordline_v(corner, time_ns + step / 2)) * 1e-6 * 1e-9  # C/ns
+        overdrive = max(node, bitline) - saiso_v(corner, time_ns) - corner.pass_vth
+        flow = math.copysign(pass_flow(overdrive, abs(node - bitline)), node - bitline)
+        node_slope = -flow / (corner.latch_tau_ns * full)
         bitline_slope = -(current + node_f * node_slope) / bitline_f
-        node_v += node_slope * step
-        bitline_v = max(bitline_v + bitline_slope * step, 0.0)
+        node += node_slope * step
+        bitline = max(bitline + bitline_slope * step, 0.0)
         time_ns += step
-    return bitline_v, node_v
+    return bitline, node
 
 
 def bitline_split_mv(corner, time_ns):
-    """Bitline split a time after the wordline's rise."""
+    """Bitline split a time after the wordline crosses half VDD."""
     return 1000 * (corner.vdd - develop(corner, time_ns)[0])
 
 
@@ -161,42 +200,48 @@ def split_mv(corner):
 
 # read failure
 
-def log10_tail(x):
-    """log10 of the normal upper tail Q(x), asymptotic beyond 8 sigma where erfc loses its digits."""
-    if x < 8:
-        return math.log10(0.5 * math.erfc(x / math.sqrt(2)))
-    density = -x * x / 2 - 0.5 * math.log(2 * math.pi)
-    series = 1 - 1 / x ** 2 + 3 / x ** 4 - 15 / x ** 6
-    return (density - math.log(x) + math.log(series)) / math.log(10)
-
-
-def log10_sum(values):
-    top = max(values)
-    return top + math.log10(sum(10 ** (value - top) for value in values))
+def tail(margin):
+    """The normal upper tail Q(margin), taken at TAIL_LIMIT_SIGMA beyond it, where it is only a bound."""
+    return 0.5 * math.erfc(min(margin, TAIL_LIMIT_SIGMA) / math.sqrt(2))
 
 
 @dataclass
 class Failure:
+    """Chance of a wrong read, per read and column and per read of the macro, and the smallest margin.
+    Where the margin passes TAIL_LIMIT_SIGMA the two chances are bounds (bounded)."""
     margin_sigma: float
-    log10_column: float
-    log10_macro: float
+    column: float
+    macro: float
+
+    @property
+    def bounded(self):
+        return self.margin_sigma > TAIL_LIMIT_SIGMA
+
+    def words(self):
+        column, macro = f"{self.column:.2g} a read and column", f"{self.macro:.2g} a read of the macro"
+        if self.bounded:
+            return (f"below {column}, below {macro} (margin {self.margin_sigma:.1f} sigma; the Gaussian tail "
+                    f"is not taken beyond {TAIL_LIMIT_SIGMA:g} sigma)")
+        return f"{column}, {macro} (margin {self.margin_sigma:.1f} sigma)"
 
 
 def failure(split, mean, sigma, read1):
     """Chance a read goes wrong, per column and for the 16 columns of the macro.
 
-    A 1 is read wrong when the offset is above +split, a 0 when it is below -split.
+    A 1 is read wrong when the offset is above +split, a 0 when it is below -split. A data value whose
+    margin passes TAIL_LIMIT_SIGMA counts at the limit's tail, so a figure never rests on the tail beyond
+    it; that adds at most Q(8), 6.2e-16, to a figure whose smallest margin is inside it.
     """
     if not 0 <= read1 <= 1:
         raise ModelError(f"a read-1 fraction of {read1} is outside 0 to 1")
-    margins = {1: (split - mean) / sigma, 0: (split + mean) / sigma}
-    terms = [math.log10(weight) + log10_tail(margins[bit]) for bit, weight in ((1, read1), (0, 1 - read1))
-             if weight > 0]
-    column = log10_sum(terms)
-    # 1 - (1 - p)^16 is 16 p while p is small
-    macro = math.log10(COLUMNS) + column if column < -6 else math.log10(1 - (1 - 10 ** column) ** COLUMNS)
-    margin = min(margins[bit] for bit, weight in ((1, read1), (0, 1 - read1)) if weight > 0)
-    return Failure(margin, column, macro)
+    if not sigma > 0:
+        raise ModelError(f"an offset sigma of {sigma} mV is not above 0")
+    margins = [(weight, margin) for weight, margin in ((read1, (split - mean) / sigma),
+                                                      (1 - read1, (split + mean) / sigma)) if weight > 0]
+    column = sum(weight * tail(margin) for weight, margin in margins)
+    # 1 - (1 - p)^16 without losing a small p
+    macro = -math.expm1(COLUMNS * math.log1p(-column)) if column < 1 else 1.0
+    return Failure(min(margin for _, margin in margins), column, macro)
 
 
 @dataclass
@@ -232,6 +277,22 @@ def number(table, key, where):
     return float(value)
 
 
+def read_table(table, keys, where):
+    """Two lists of equal length, of at least two numbers each, the first rising."""
+    lists = []
+    for key in keys:
+        values = table.get(key)
+        if not isinstance(values, list) or len(values) < 2:
+            raise ModelError(f"{where}: {key} is missing or not a list of two numbers or more")
+        lists.append([number({"value": value}, "value", f"{where}, {key}") for value in values])
+    xs, ys = lists
+    if len(xs) != len(ys):
+        raise ModelError(f"{where}: {keys[0]} has {len(xs)} values and {keys[1]} {len(ys)}")
+    if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise ModelError(f"{where}: {keys[0]} does not rise")
+    return dict(zip(keys, lists))
+
+
 def read_corner(name, table, where):
     if not isinstance(table, dict):
         raise ModelError(f"{where}: corner {name} is not a table")
@@ -251,11 +312,18 @@ def read_corner(name, table, where):
         raise ModelError(f"{where}: corner {name} has a group of no fingers")
     values = {key: number(table, key, f"{where}, corner {name}") for key, unit in CORNER_KEYS.items()
               if not isinstance(unit, dict)}
+    for keys in TABLES:
+        values |= read_table(table, keys, f"{where}, corner {name}")
     corner = Corner(name=name, **values, **tables)
-    if (corner.bitline_ff <= 0 or corner.latch_ff < 0 or not 0 <= corner.high_node_pull < 1 or corner.vdd <= 0 or corner.latch_tau_ns <= 0 or corner.cell_current_ua < 0
+    if (corner.bitline_ff <= 0 or corner.latch_ff < 0 or not 0 <= corner.high_node_pull < 1 or corner.vdd <= 0
+            or corner.latch_tau_ns <= 0 or corner.pass_vth >= corner.vdd
             or corner.isolation_end_ns <= corner.isolation_start_ns):
-        raise ModelError(f"{where}: corner {name} has a bitline capacitance, supply, time constant, cell current "
-                         "or SAISO edge out of range")
+        raise ModelError(f"{where}: corner {name} has a bitline capacitance, supply, time constant, pass gate "
+                         "threshold or SAISO edge out of range")
+    if min(corner.cell_current_ua) < 0 or min(corner.cell_gate_v) < 0:
+        raise ModelError(f"{where}: corner {name} has a cell current or wordline level below 0")
+    if not corner.wordline_ns[0] < 0 < corner.wordline_ns[-1]:
+        raise ModelError(f"{where}: corner {name}: the wordline table does not span its half-VDD crossing at 0 ns")
     return corner
 
 
@@ -292,9 +360,7 @@ def print_spec(result, skew, read1):
               f"{SPEC_SIGMAS:g} sigma)")
     print(f"bitline split at SAE: {result.split_mv:.1f} mV")
     for age in ("time zero", "aged"):
-        item = result.failure[age]
-        print(f"read failure rate {age}: log10 {item.log10_column:.1f} per read and column, log10 "
-              f"{item.log10_macro:.1f} per read of the macro, margin {item.margin_sigma:.1f} sigma")
+        print(f"read failure rate {age}: {result.failure[age].words()}")
 
 
 def main(argv):

@@ -1,23 +1,28 @@
-"""Model bench: the parameters of wursense.model at one corner, from short runs of the drawn column pairs and a bitcell.
+"""Model bench: the parameters of wursense.model at one corner, from short runs of the drawn column pairs, a
+bitcell and the macro's read path.
 
     python3 -m wursense.model_bench                    under signoff, at one corner
     python3 -m wursense.model_bench collect RUN FILE   the five corners' parameters into one file
 """
 
+import bisect
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from wursense import cpu, model, netlist, offset, sensitivity
+from wursense import cpu, model, netlist, offset, sensitivity, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 ARRAY_FILE = ROOT / "cells" / "array.spice"
+DRIVER_FILE = ROOT / "cells" / "wordline_driver.spice"
+HEADER_FILE = ROOT / "cells" / "header.spice"
 SKEWED = "column_pair"
 BALANCED = "column_pair_balanced"
 UNIT = "column_pair_unit"
 BITCELL = "bitcell"
+DRIVER = "wordline_driver"
 PARAMETERS = "model_parameters.toml"
 
 SHIFT_MV = 30.0
@@ -30,6 +35,21 @@ LEVELS = 5
 AC_HZ = 1e7
 LAG_HZ = 5e8
 READ1 = 0.8
+CELL_LEVELS = 18
+
+# the read deck: the macro's instances that it simulates, the row read and the column pair on the sense nets
+READ_BLOCKS = ("xctl", "xwld", "xrep", "xcp0")
+READ_ROW = 0
+READ_COLUMNS = (0, 1)
+CLOCK_NS = 0.2
+EDGE_PS = 50.0
+READ_NS = 5.0
+READ_STEP_PS = 10.0
+WORDLINE_STEP_NS = 0.01
+# the wordline table starts where the wordline passes this share of VDD, well below any cell current
+WORDLINE_START = 0.05
+# the run stops once SAE is past this share of VDD, well after its half-VDD crossing
+SAE_STOP = 0.8
 
 
 
@@ -216,13 +236,20 @@ def input_noise_mv(folder, header, netlist_path, cells, vdd):
 
 # bitcell, bitline and pass gate
 
-def cell_current_ua(folder, header, netlist_path, vdd):
-    """Read current of a bitcell holding 0 on BL's side, wordline and both bitlines at VDD."""
-    lines = ["* bitcell read current", f".include {header}", f".include {netlist_path}",
-             "VSUPPLY vdd 0 {vdd}", "VBL bl 0 {vdd}", "VBLB blb 0 {vdd}", "VWL wl 0 {vdd}",
+def cell_current_table(folder, header, netlist_path, vdd):
+    """Read current of a bitcell holding 0 on BL's side, both bitlines at VDD, at wordline levels from 0
+    to VDD, in uA."""
+    levels = [vdd * index / CELL_LEVELS for index in range(CELL_LEVELS + 1)]
+    lines = ["* bitcell read current against its wordline", f".include {header}", f".include {netlist_path}",
+             "VSUPPLY vdd 0 {vdd}", "VBL bl 0 {vdd}", "VBLB blb 0 {vdd}", "VWL wl 0 0",
              f"XCELL bl blb wl vdd 0 {BITCELL}", ".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
-             ".control", "op", "let current = -i(vbl)", 'echo "current $&current" > cell.log', ".endc"]
-    return 1e6 * values(run(folder, "cell", lines), ["current"])["current"]
+             ".control", "echo > cell.log"]
+    for index, level in enumerate(levels):
+        lines += [f"alter vwl dc = {level!r}", "op", "let current = -i(vbl)",
+                  f'echo "current{index} $&current" >> cell.log']
+    lines.append(".endc")
+    found = values(run(folder, "cell", lines), [f"current{index}" for index in range(len(levels))])
+    return levels, [1e6 * found[f"current{index}"] for index in range(len(levels))]
 
 
 def pass_threshold_v(folder, header, cells, vdd):
@@ -239,8 +266,8 @@ def pass_threshold_v(folder, header, cells, vdd):
 def bitline(folder, header, netlist_path, cells, vdd):
     """BL0 with its 16 cells, wires and column pair, the wordlines low: its capacitance with the pass gates
     off, the latch node's that the pass gate adds when on, the time constant with which amplifier 0's
-    SAOUT then follows BL, from the transfer at LAG_HZ, and how much of that SAOUTB follows through the
-    coupling of the two nodes while its own bitline holds still."""
+    SAOUT then follows BL, from the transfer at LAG_HZ, and how much of that SAOUTB and BLB follow through
+    the coupling of the two sides."""
     if not ARRAY_FILE.is_file():
         raise BenchError(f"no {ARRAY_FILE}")
     array = netlist.read_subcircuits(ARRAY_FILE.read_text(), str(ARRAY_FILE))["array"]
@@ -251,10 +278,12 @@ def bitline(folder, header, netlist_path, cells, vdd):
     (folder / f"probe_{SKEWED}.spice").write_text(cells.probe(SKEWED))
     farads = f"abs(imag(i(vbl))) / (2 * pi * {AC_HZ:g})"
     lines = ["* bitline capacitance", f".include {header}", f".include {netlist_path}", f".include {ARRAY_FILE}",
-             f".include probe_{SKEWED}.spice", "VSUPPLY vdd 0 {vdd}", "VBL bl 0 dc {vdd} ac 1", "VBLB blb 0 {vdd}",
+             f".include probe_{SKEWED}.spice", "VSUPPLY vdd 0 {vdd}", "VBL bl 0 dc {vdd} ac 1",
              "VBL1 bl1 0 {vdd}", "VBLB1 blb1 0 {vdd}", "VSAISO saiso 0 0",
-             "* the latch nodes float once the pass gates are off; 1 Gohm holds them at VDD for the operating point",
-             "RHOLDA a vdd 1e9", "RHOLDB b vdd 1e9",
+             "* BLB floats in a read, so a source there would hold down the share of the fall that its side follows",
+             "* (9% against 21% at tt). The latch nodes float once the pass gates are off. 1 Gohm holds each at",
+             "* VDD for the operating point.",
+             "RHOLDBLB blb vdd 1e9", "RHOLDA a vdd 1e9", "RHOLDB b vdd 1e9",
              f"XARRAY {' '.join(nodes[port] for port in array.ports)} array",
              pair_line(SKEWED, cells.slices[SKEWED].ports, pair),
              ".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let farads = {farads}",
@@ -274,6 +303,200 @@ def bitline(folder, header, netlist_path, cells, vdd):
         raise BenchError(f"SAOUTB follows SAOUT by {found['pulled']} at {LAG_HZ:g} Hz")
     tau = math.sqrt(1 / found["transfer"] ** 2 - 1) / (2 * math.pi * LAG_HZ)
     return 1e15 * found["isolated"], 1e15 * (found["sensing"] - found["isolated"]), 1e9 * tau, found["pulled"]
+
+
+# read timing
+
+@dataclass
+class Read:
+    """The read deck's figures in ns from the row's wordline crossing half VDD: the wordline table, SAISO's
+    and SAE's crossings, and the smallest split of the column pair's own read, in mV, amplifier by amplifier."""
+    wordline_ns: list
+    wordline_v: list
+    crossings: dict
+    column_split_mv: list
+
+
+def without_instances(text, names):
+    """A netlist text less some instances, with their continuation lines."""
+    kept, dropping = [], False
+    for line in text.splitlines():
+        if not line.startswith("+"):
+            words = line.split()
+            dropping = bool(words) and words[0].lower() in names
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def read_nets():
+    """The macro's nets as the read deck ties them: one supply, the inputs of a read of word 0, the row's
+    select high and the others low; every other net keeps its name."""
+    tied = {"VDD": "vddp", "VDDP": "vddp", "VSS": "0", "EN": "vddp", "WE": "0", f"SEL{READ_ROW}": "vddp"}
+    tied |= {f"A{bit}": "0" for bit in range(4)} | {f"D{bit}": "0" for bit in range(16)}
+    tied |= {f"SEL{row}": "0" for row in range(16) if row != READ_ROW}
+    return lambda net: tied.get(net, "0" if net in netlist.GROUND_NETS else net.lower())
+
+
+def checkerboard(row, column):
+    """The bit that a cell of the read deck holds on its BL side, as the pattern bench's checkerboard."""
+    return (row + column) % 2
+
+
+def read_deck(header, netlist_path, vdd):
+    """The macro's read of one word from its clock, as the macro wires it: the control block, the wordline
+    driver, the read row's 16 cells and the two columns of column pair 0, the replica column, and the
+    loads of the other column pairs and the output latch on SAISO and SAE."""
+    macro_text = offset.MACRO_FILE.read_text()
+    macro = netlist.read_subcircuits(macro_text, str(offset.MACRO_FILE))[offset.MACRO]
+    array_text = ARRAY_FILE.read_text()
+    array = netlist.read_subcircuits(array_text, str(ARRAY_FILE))["array"]
+    header_cell = netlist.read_subcircuits(HEADER_FILE.read_text(), str(HEADER_FILE))["header"]
+    library, includes, texts = offset.read_library(netlist_path, [SKEWED])
+    if DRIVER not in library:
+        includes.append(DRIVER_FILE)
+        library |= netlist.read_subcircuits(DRIVER_FILE.read_text(), str(DRIVER_FILE))
+    instances = {item.name: item for item in macro.instances}
+    missing = [name for name in READ_BLOCKS if name not in instances]
+    if missing:
+        raise BenchError(f"{offset.MACRO} has no {', '.join(missing)}")
+    for name in READ_BLOCKS:
+        if instances[name].ref not in library:
+            raise BenchError(f"the netlist has no {instances[name].ref}, which {offset.MACRO} instantiates as {name}")
+    net = read_nets()
+    pair = instances["xcp0"]
+    bitlines = {port: pair.nodes[library[pair.ref].ports.index(port)] for port in ("BL0", "BLB0", "BL1", "BLB1")}
+    wordline, replica = f"WL{READ_ROW}", instances["xrep"].nodes[library["replica"].ports.index("RWL")]
+
+    lines = ["* a read of row 0 from the clock, for the model", f".include {header}", f".include {netlist_path}"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", "VSUPPLY vddp 0 {vdd}",
+              f"VCLK clk_in 0 pwl(0 0 {CLOCK_NS:g}n 0 {CLOCK_NS + EDGE_PS / 1000:g}n {{vdd}})",
+              offset.buffer_line("XCLK", library, "clk_in", net("CLKP"))]
+    lines += ["", "* the macro's own blocks"]
+    for name in READ_BLOCKS:
+        item = instances[name]
+        lines.append(f"{name.upper()} {' '.join(net(node) for node in item.nodes)} {item.ref}")
+
+    # the read row and the two columns of the column pair, each cell as the array places it
+    # The row's other 14 cells load the wordline with their bitlines on the supply, since their columns are
+    # left out. Two real columns against none moved the wordline's edge by 0.4 ps at tt. On their wire
+    # capacitors alone those bitlines fell to ground, which loaded the wordline as no real bitline does, and
+    # at sf_hot they sent the operating point to gmin stepping, which left their cells metastable.
+    lines += ["", "* array: the read row and column pair 0's columns"]
+    held = []
+    for item in array.instances:
+        bitline, wordline_net = item.nodes[0], item.nodes[2]
+        if wordline_net != wordline and bitline not in bitlines.values():
+            continue
+        place = re.fullmatch(r"xc(\d+)_(\d+)", item.name)
+        if place is None:
+            raise BenchError(f"{ARRAY_FILE}: {item.name} is not named xcROW_COLUMN")
+        bit = checkerboard(int(place.group(1)), int(place.group(2)))
+        nodes = [net(node) if node not in item.nodes[:2] or bitline in bitlines.values() else "vddp"
+                 for node in item.nodes]
+        lines.append(f"{item.name.upper()} {' '.join(nodes)} {item.ref}")
+        held.append(f"v({item.name}.q)={bit * vdd!r} v({item.name}.qb)={(1 - bit) * vdd!r}")
+    for name, first, second, value in netlist.capacitors(array_text, "array"):
+        if first == wordline or first in bitlines.values():
+            lines.append(f"{name} {net(first)} {net(second)} {value}")
+    lines.append(f".nodeset {' '.join(held)}")
+
+    # the header's clamps on the two wordlines, off while the periphery is on
+    lines += ["", "* wordline clamps of the header, off"]
+    ports = dict(zip(header_cell.ports, instances["xhdr"].nodes))
+    for index, device in enumerate(netlist.flatten({"header": header_cell}, "header")):
+        if not {ports.get(terminal) for terminal in device.channel()} & {wordline, replica}:
+            continue
+        if device.polarity != "n":
+            raise BenchError(f"the header's {'.'.join(device.path)} on a wordline is not an nfet clamp")
+        nodes = [net(ports[terminal]) if ports.get(terminal) in (wordline, replica) else "0"
+                 for terminal in device.nets]
+        words = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"XCLAMP{index} {' '.join(nodes)} {device.ref} {words}")
+
+    # wire loads of the macro on the deck's nets, and the gates and wires that SAISO and SAE see elsewhere
+    lines += ["", "* loads"]
+    deck_nets = {word for line in lines if line[:1].upper() == "X" for word in line.split()[1:]}
+    for name, first, second, value in netlist.capacitors(macro_text, offset.MACRO):
+        if first not in offset.SENSE_NETS and net(first) in deck_nets:
+            lines.append(f"{name} {net(first)} {net(second)} {value}")
+    # the control's own gates on SAE are in the deck, so only its copies come out
+    item = offset.Slice("cp0", SKEWED, library)
+    load = offset.sense_loads(library, [item], without_instances(macro_text, {"xctl"}), texts)
+    lines += offset.load_lines(load)
+    return lines, item, bitlines
+
+
+def read_traces(bitlines, latches):
+    traces = [f"wl{READ_ROW}", "saiso", "sae"] + [node.lower() for node in bitlines.values()]
+    return traces + [f"xcp0.{node}" for pair in latches for node in pair]
+
+
+def read_timing(folder, header, netlist_path, vdd):
+    """The wordline's rise, SAISO's and SAE's crossings and the column pair's own split in the read deck."""
+    lines, item, bitlines = read_deck(header, netlist_path, vdd)
+    latches = []
+    for column in READ_COLUMNS:
+        latches.append((netlist.gate_of_driver(item.devices, f"OUTB{column}").lower(),
+                        netlist.gate_of_driver(item.devices, f"OUT{column}").lower()))
+    traces = read_traces(bitlines, latches)
+    lines += ["", ".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(traces)}", f"stop when v(sae) > {SAE_STOP * vdd!r}",
+              f"tran {READ_STEP_PS / 2:g}p {READ_NS:g}n 0 {READ_STEP_PS:g}p",
+              f"wrdata read.dat {' '.join(f'v({trace})' for trace in traces)}", 'echo "written 1" > read.log',
+              ".endc"]
+    values(run(folder, "read", lines), ["written"])
+    try:
+        wave = waveform.read(folder / "read.dat")
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    return read_figures(wave, vdd, bitlines, latches)
+
+
+def read_figures(wave, vdd, bitlines, latches):
+    """The read deck's figures from its waveforms. bitlines names the column pair's bitline nets by port,
+    latches its (SAOUT, SAOUTB) nets amplifier by amplifier. Every crossing must lie on a solver step of
+    at most READ_STEP_PS."""
+    wordline = f"wl{READ_ROW}"
+    missing = [trace for trace in read_traces(bitlines, latches) if f"v({trace})" not in wave]
+    if missing:
+        raise BenchError(f"the read deck's waveforms have no {', '.join(missing)}")
+
+    def crossing(trace, share, after=0.0):
+        moment = wave.crossing(f"v({trace})", share * vdd, True, after, wave.time[-1])
+        if moment is None:
+            raise BenchError(f"{trace} does not rise through {share:g} VDD in the read deck")
+        index = max(bisect.bisect_left(wave.time, moment), 1)
+        step = wave.time[index] - wave.time[index - 1]
+        if step > 1.001 * READ_STEP_PS * 1e-12:
+            raise BenchError(f"{trace} crosses {share:g} VDD on a step of {step * 1e12:.1f} ps")
+        return moment
+
+    start = crossing(wordline, WORDLINE_START, CLOCK_NS * 1e-9)
+    half = crossing(wordline, 0.5, start)
+    crossings = {"saiso_50": crossing("saiso", 0.5, start), "saiso_80": crossing("saiso", 0.8, start),
+                 "sae_20": crossing("sae", 0.2, start), "sae_50": crossing("sae", 0.5, start)}
+    if not (half < crossings["saiso_50"] < crossings["saiso_80"] and half < crossings["sae_20"] < crossings["sae_50"]):
+        raise BenchError(f"SAISO and SAE cross before the wordline or out of order: {crossings}, wordline {half}")
+    # ticks of WORDLINE_STEP_NS from the one at or before the start to the one at or after SAE's half VDD
+    first = math.floor((start - half) * 1e9 / WORDLINE_STEP_NS + 1e-6)
+    last = math.ceil((crossings["sae_50"] - half) * 1e9 / WORDLINE_STEP_NS - 1e-6)
+    times = [index * WORDLINE_STEP_NS for index in range(first, last + 1)]
+    if half + times[-1] * 1e-9 > wave.time[-1]:
+        raise BenchError("the read deck stopped before the wordline table's end")
+    levels = [wave.value(f"v({wordline})", half + time * 1e-9) for time in times]
+
+    # the column pair's split as the pattern bench takes it, each amplifier signed by its data
+    splits = []
+    for column, (saout, saoutb) in zip(READ_COLUMNS, latches):
+        sign = 1.0 if checkerboard(READ_ROW, column) else -1.0
+        bitline = sign * (wave.value(f"v({bitlines[f'BL{column}'].lower()})", crossings["sae_50"])
+                          - wave.value(f"v({bitlines[f'BLB{column}'].lower()})", crossings["sae_50"]))
+        latch = sign * (wave.value(f"v(xcp0.{saout})", crossings["sae_20"])
+                        - wave.value(f"v(xcp0.{saoutb})", crossings["sae_20"]))
+        splits.append(1000 * min(bitline, latch))
+    return Read(times, levels, {name: (moment - half) * 1e9 for name, moment in crossings.items()}, splits)
 
 
 # mismatch draw
@@ -323,8 +546,6 @@ def measure(env):
     skewed = offset.Testbench([("skew", SKEWED)], env)
     item = skewed.plan.slices[0]
     baseline, _ = skewed.run(folder / "baseline")
-    crossing = offset.read_crossings(offset.read_log(folder / "baseline" / offset.TIMING_LOG),
-                                     skewed.timing.read_ns)
     groups = {group.name: group for group in sensitivity.find_groups(item)}
     missing = [name for name in GROUPS if name not in groups]
     if missing:
@@ -337,12 +558,13 @@ def measure(env):
     balanced, _ = offset.Testbench([("bal", BALANCED)], env).run(folder / "balanced")
     unit, _ = offset.Testbench([("unit", UNIT)], env, variants=("unit.spice", unit_text)).run(folder / "unit")
 
-    # capacitances, noise, the bitcell and the draw
+    # capacitances, noise, the bitcell, the read and the draw
     latch = latch_capacitance(folder / "latch", header, netlist_path, cells, SKEWED, vdd)
     latch_balanced = latch_capacitance(folder / "latch", header, netlist_path, cells, BALANCED, vdd)
     latch_unit = latch_capacitance(folder / "latch", header, netlist_path, cells, UNIT, vdd, unit_text)
     noise = input_noise_mv(folder / "noise", header, netlist_path, cells, vdd)
-    current = cell_current_ua(folder / "cell", header, netlist_path, vdd)
+    levels, currents = cell_current_table(folder / "cell", header, netlist_path, vdd)
+    read = read_timing(folder / "read", header, netlist_path, vdd)
     bitline_ff, latch_ff, latch_tau, pulled = bitline(folder / "cell", header, netlist_path, cells, vdd)
     pass_vth = pass_threshold_v(folder / "cell", header, cells, vdd)
     size_of = {}
@@ -359,25 +581,27 @@ def measure(env):
         raise BenchError(f"one skew device gave SAOUT no more capacitance than SAOUTB ({unit_ratio})")
     veff = -2 * (unit["unit"] - balanced["bal"]) / 1000 / unit_ratio
 
-    ns = 1e9
-    start = crossing["rwl_50"]
+    crossing = read.crossings
     saiso_span = (crossing["saiso_80"] - crossing["saiso_50"]) / 0.3
     parameters = {
+        "vdd": vdd, "veff": veff, "skew_ratio": latch.ratio, "noise_mv": noise,
+        "wordline_ns": read.wordline_ns, "wordline_v": read.wordline_v, "cell_gate_v": levels,
         # a cell that does not discharge its bitline gives no split, whatever the sign of its leakage
-        "vdd": vdd, "veff": veff, "skew_ratio": latch.ratio, "noise_mv": noise, "cell_current_ua": max(current, 0.0),
+        "cell_current_ua": [max(current, 0.0) for current in currents],
         "bitline_ff": bitline_ff, "latch_ff": latch_ff, "latch_tau_ns": latch_tau,
-        "high_node_pull": pulled, "develop_ns": (crossing["sae_50"] - start) * ns,
-        "isolation_start_ns": (crossing["saiso_50"] - 0.5 * saiso_span - start) * ns,
-        "isolation_end_ns": (crossing["saiso_50"] + 0.5 * saiso_span - start) * ns,
-        "latch_sample_ns": (crossing["sae_20"] - start) * ns, "pass_vth": pass_vth,
+        "high_node_pull": pulled, "develop_ns": crossing["sae_50"],
+        "isolation_start_ns": crossing["saiso_50"] - 0.5 * saiso_span,
+        "isolation_end_ns": crossing["saiso_50"] + 0.5 * saiso_span,
+        "latch_sample_ns": crossing["sae_20"], "pass_vth": pass_vth,
         "sensitivity": sensitivities, "fingers": {name: len(groups[name].devices) for name in GROUPS},
         "finger_sigma_mv": sigmas,
     }
     record = {
-        "column_pairs": cells.view, "transistor_offset_mv": baseline["skew"], "cell_current_measured_ua": current,
-        "balanced_offset_mv": balanced["bal"], "unit_offset_mv": unit["unit"],
-        "metastable_v": latch.metastable_v, "saout_ff": latch.saout_ff, "saoutb_ff": latch.saoutb_ff,
-        "balanced_ratio": latch_balanced.ratio, "unit_ratio": latch_unit.ratio,
+        "column_pairs": cells.view, "transistor_offset_mv": baseline["skew"],
+        "cell_current_measured_ua": currents[-1], "balanced_offset_mv": balanced["bal"],
+        "unit_offset_mv": unit["unit"], "metastable_v": latch.metastable_v, "saout_ff": latch.saout_ff,
+        "saoutb_ff": latch.saoutb_ff, "balanced_ratio": latch_balanced.ratio, "unit_ratio": latch_unit.ratio,
+        "column_split_mv": read.column_split_mv[0], "column_split1_mv": read.column_split_mv[1],
     }
     figures = corner_figures(model.read_corner(corner or "corner", parameters, "the model bench"))
     (folder / PARAMETERS).write_text(format_corner(corner, parameters, record))
@@ -395,7 +619,7 @@ def corner_figures(corner):
     return {"offset_mean_mv": mean, "sigma_mv": sigma, "noise_mv": corner.noise_mv, "spec_mv": spec,
             "aged_mean_mv": mean + model.aged_shift_mv(corner, 1.0), "split_mv": split,
             "split_over_spec": split / spec, "margin_sigma": failure.margin_sigma,
-            "log10_failure": failure.log10_column, "cell_current_ua": corner.cell_current_ua}
+            "failure_bound": failure.column, "cell_current_ua": corner.cell_current_ua[-1]}
 
 
 def format_corner(name, parameters, record):

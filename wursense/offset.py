@@ -1,4 +1,10 @@
-"""Sense amplifier offset by bisection, and the aged skewed and balanced amplifiers compared."""
+"""Sense amplifier offset by bisection, and the aged skewed and balanced amplifiers compared.
+
+Each amplifier of a column slice gets its own bitline sources, and one ngspice session bisects
+V(BL) - V(BLB) of every measured amplifier at once, so one transient serves them all. An amplifier
+that a middle step leaves undecided has its trip point within that step, so its search ends there
+and it waits out the other amplifiers' steps at a bracket end, where it decides at once.
+"""
 
 import math
 import os
@@ -29,6 +35,7 @@ SEPARATION = 0.8
 SAE_HIGH = 0.9
 AGING_V = 0.030
 FINGERS = 2
+COLUMNS = (0, 1)
 BITLINE_RESISTANCE = "20k"
 BITLINE_CAPACITANCE = "20f"
 
@@ -37,6 +44,8 @@ BITLINE_CAPACITANCE = "20f"
 STEPS = math.ceil(math.log2(2 * BRACKET_MV / RESOLUTION_MV))
 HALF_CODES = 2 ** (STEPS - 1)
 CODE_V = BRACKET_MV / HALF_CODES / 1000.0
+PARK_CODE = HALF_CODES
+MARKS = ("decided", "undecided", "parked")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 DECK = "offset.sp"
@@ -58,8 +67,8 @@ class Timing:
     precharge_ns: float = 0.2
     wordline_ns: float = 0.4
     edge_ps: float = 50.0
-    # Each run stops once every slice has resolved, which near the trip point can take nanoseconds at a
-    # slow corner; a step still unresolved at read_ns fails the search.
+    # Each run stops once every amplifier has resolved, which near the trip point can take nanoseconds at
+    # a slow corner; a middle step still unresolved at read_ns ends that amplifier's search there.
     read_ns: float = 30.0
     # 20 ps gave the same code as 10 ps in 10 of 12 samples at tt and ss_cold and 2 codes (0.3 mV)
     # off in the others, the SAE edge within 1 ps, at 40% less CPU (design notes)
@@ -68,7 +77,7 @@ class Timing:
 
 @dataclass
 class Shift:
-    """A delvto added to every finger of one latch transistor of a column 0 amplifier.
+    """A delvto added to every finger of one latch transistor of the amplifier of one column.
 
     drain and gate name the latch nodes, SAOUT or SAOUTB. fingers, when not zero, is the
     count that must be found.
@@ -79,16 +88,28 @@ class Shift:
     gate: str
     volts: float
     fingers: int = 0
+    column: int = 0
 
 
-def aging_shifts(tag):
+def aging_shifts(tag, columns=COLUMNS):
     """A read-1 workload stresses Mdown on SAOUTB and Mup on SAOUT."""
-    return [Shift(tag, "n", "SAOUTB", "SAOUT", AGING_V, FINGERS),
-            Shift(tag, "p", "SAOUT", "SAOUTB", -AGING_V, FINGERS)]
+    shifts = []
+    for column in columns:
+        shifts += [Shift(tag, "n", "SAOUTB", "SAOUT", AGING_V, FINGERS, column),
+                   Shift(tag, "p", "SAOUT", "SAOUTB", -AGING_V, FINGERS, column)]
+    return shifts
+
+
+def amplifier_name(tag, column):
+    """Amplifier 0 goes by its slice's tag, amplifier 1 by the tag and a 1."""
+    return tag if column == 0 else f"{tag}{column}"
 
 
 class Slice:
-    """One column pair of the testbench, instance X<tag>, whose column 0 is measured."""
+    """One column pair of the testbench, instance X<tag>, with the latch nodes of both amplifiers.
+
+    nets and latch are amplifier 0's.
+    """
 
     SHARED = {"PCH_B": "pch_b", "WEN": "wen", "VDDP": "vddp", "VSS": "0", "SAISO": "saiso", "SAE": "sae",
               "D0": "vddp", "D1": "vddp", "DB0": "0", "DB1": "0"}
@@ -101,16 +122,20 @@ class Slice:
         self.devices = netlist.flatten(library, cell)
 
         # the latch nodes, found from the output inverters (OUT = not SAOUTB)
-        self.nets = {"SAOUTB": netlist.gate_of_driver(self.devices, "OUT0"),
-                     "SAOUT": netlist.gate_of_driver(self.devices, "OUTB0")}
-        latch = self.fingers("n", "SAOUTB", "SAOUT")
-        if not latch:
-            raise OffsetError(f"{cell}: no nfet with drain {self.nets['SAOUTB']} "
-                              f"and gate {self.nets['SAOUT']}")
-        self.latch = latch[0]
+        self.amplifiers, self.latches = [], []
+        for column in COLUMNS:
+            nets = {"SAOUTB": netlist.gate_of_driver(self.devices, f"OUT{column}"),
+                    "SAOUT": netlist.gate_of_driver(self.devices, f"OUTB{column}")}
+            latch = netlist.fingers(self.devices, "n", nets["SAOUTB"], nets["SAOUT"])
+            if not latch:
+                raise OffsetError(f"{cell}: no nfet with drain {nets['SAOUTB']} and gate {nets['SAOUT']}")
+            self.amplifiers.append(nets)
+            self.latches.append(latch[0])
+        self.nets, self.latch = self.amplifiers[0], self.latches[0]
 
-    def fingers(self, polarity, drain, gate):
-        return netlist.fingers(self.devices, polarity, self.nets[drain], self.nets[gate])
+    def fingers(self, polarity, drain, gate, column=0):
+        nets = self.amplifiers[column]
+        return netlist.fingers(self.devices, polarity, nets[drain], nets[gate])
 
     def delvto(self, device):
         return f"@{device.spice_name('x' + self.tag)}[delvto]"
@@ -121,6 +146,29 @@ class Slice:
         if port in self.OWN:
             return f"{self.tag}_{port.lower()}"
         raise OffsetError(f"{self.cell} has a port {port} that the testbench does not drive")
+
+
+@dataclass
+class Amplifier:
+    """A measured amplifier, one column of a slice, named as in the step log."""
+    item: Slice
+    column: int
+
+    @property
+    def name(self):
+        return amplifier_name(self.item.tag, self.column)
+
+    @property
+    def latch(self):
+        return self.item.latches[self.column]
+
+    @property
+    def out(self):
+        return f"{self.item.tag}_out{self.column}"
+
+    @property
+    def outb(self):
+        return f"{self.item.tag}_outb{self.column}"
 
 
 def read_library(netlist_path, cells, variants=None):
@@ -267,13 +315,12 @@ def deck_circuit(slices, library, header, netlist_path, includes, timing, load):
 
     for item in slices:
         tag = item.tag
-        lines += ["", f"* {item.cell}",
-                  f"V{tag}BL {tag}_blsrc 0 dc {{vdd}}",
-                  f"V{tag}BLB {tag}_blbsrc 0 dc {{vdd}}"]
-        for column in "01":
+        lines += ["", f"* {item.cell}"]
+        for column in COLUMNS:
             for side in ("bl", "blb"):
                 node = f"{tag}_{side}{column}"
-                lines += [f"R{node} {tag}_{side}src {node} {BITLINE_RESISTANCE}",
+                lines += [f"V{tag}{side.upper()}{column} {node}_source 0 dc {{vdd}}",
+                          f"R{node} {node}_source {node} {BITLINE_RESISTANCE}",
                           f"C{node} {node} 0 {BITLINE_CAPACITANCE}"]
         lines.append(f"X{tag} {' '.join(item.node(port) for port in item.ports)} {item.cell}")
     return lines
@@ -283,7 +330,7 @@ def control_delvto(twins, targets):
     """Copy the draw onto the twins, then add each shift, printing every value before and after."""
     lines = []
     if twins:
-        lines += ["", "* one mismatch draw for both amplifiers", f"echo draw > {DELVTO_LOG}"]
+        lines += ["", "* one mismatch draw for both cells", f"echo draw > {DELVTO_LOG}"]
         for reference, other, source, target in twins:
             lines += [f"print {reference.delvto(source)} >> {DELVTO_LOG}",
                       f"print {other.delvto(target)} >> {DELVTO_LOG}"]
@@ -302,56 +349,64 @@ def control_delvto(twins, targets):
     return lines
 
 
-def resolved_line(slices, vdd):
-    """A probe node that reads how far apart the outputs of the least resolved slice are, once SAE is high,
-    so that each run can stop as soon as every slice has decided. It loads nothing."""
-    terms = [f"abs(v({item.tag}_out0) - v({item.tag}_outb0))" for item in slices]
+def resolved_line(amplifiers, vdd):
+    """A probe node that reads how far apart the outputs of the least resolved amplifier are, once SAE is
+    high, so that each run can stop as soon as every measured amplifier has decided. It loads nothing."""
+    terms = [f"abs(v({amplifier.out}) - v({amplifier.outb}))" for amplifier in amplifiers]
     spread = terms[0]
     for term in terms[1:]:
         spread = f"min({spread}, {term})"
     return f"BRESOLVED resolved 0 V=u(v(sae) - {SAE_HIGH * vdd!r}) * {spread}"
 
 
-def control_simulate(slices, timing):
+def control_simulate(amplifiers, timing):
     lines = [f"tran {timing.step_ps:g}p {timing.read_ns:g}n", "let last = length(time) - 1",
              "let read = time[last] * 1e9", "set settled = 1"]
-    for item in slices:
-        tag = item.tag
-        lines += [f"let {tag}_out = v({tag}_out0)[last]", f"let {tag}_outb = v({tag}_outb0)[last]",
-                  f"if abs({tag}_out - {tag}_outb) < {SEPARATION!r} * @vsupply[dc]", "set settled = 0", "end"]
+    for amplifier in amplifiers:
+        name = amplifier.name
+        lines += [f"let {name}_out = v({amplifier.out})[last]", f"let {name}_outb = v({amplifier.outb})[last]",
+                  f"set {name}_mark = decided",
+                  f"if abs({name}_out - {name}_outb) <= {SEPARATION!r} * @vsupply[dc]",
+                  "set settled = 0", f"set {name}_mark = undecided", "end",
+                  f"if ${name}_parked = 1", f"set {name}_mark = parked", "end"]
     return lines
 
 
-def control_step(slices, timing):
-    """One input per slice from its code, simulated, then logged on one line per slice."""
+def control_step(slices, amplifiers, timing):
+    """One input per amplifier from its code, simulated, then logged on one line per amplifier. A column
+    that is not measured gets the input of amplifier 0 of its slice."""
     lines = []
+    for amplifier in amplifiers:
+        name = amplifier.name
+        lines += [f"let {name}_vin = ${name}_code * {CODE_V!r}",
+                  f"let {name}_high = @vsupply[dc] - (abs({name}_vin) - {name}_vin) / 2",
+                  f"let {name}_low = @vsupply[dc] - (abs({name}_vin) + {name}_vin) / 2"]
+    measured = {(amplifier.item.tag, amplifier.column): amplifier.name for amplifier in amplifiers}
     for item in slices:
-        tag = item.tag
-        lines += [f"let {tag}_vin = ${tag}_code * {CODE_V!r}",
-                  f"let {tag}_high = @vsupply[dc] - (abs({tag}_vin) - {tag}_vin) / 2",
-                  f"let {tag}_low = @vsupply[dc] - (abs({tag}_vin) + {tag}_vin) / 2",
-                  f"alter @v{tag}bl[dc] = {tag}_high",
-                  f"alter @v{tag}blb[dc] = {tag}_low"]
-    lines += control_simulate(slices, timing)
+        for column in COLUMNS:
+            name = measured.get((item.tag, column), measured[item.tag, 0])
+            lines += [f"alter @v{item.tag}bl{column}[dc] = {name}_high",
+                      f"alter @v{item.tag}blb{column}[dc] = {name}_low"]
+    lines += control_simulate(amplifiers, timing)
 
     # let vectors belong to the plot of the last tran, so the input is computed again
-    for item in slices:
-        tag = item.tag
-        lines += [f"let {tag}_vin = ${tag}_code * {CODE_V!r}",
-                  f"let {tag}_delvto = {item.delvto(item.latch)}",
-                  f'echo "step {tag} $step ${tag}_code $&{tag}_vin $&read $&{tag}_out $&{tag}_outb '
-                  f'$&{tag}_delvto" >> {STEP_LOG}']
+    for amplifier in amplifiers:
+        name = amplifier.name
+        lines += [f"let {name}_vin = ${name}_code * {CODE_V!r}",
+                  f"let {name}_delvto = {amplifier.item.delvto(amplifier.latch)}",
+                  f'echo "step {name} $step ${name}_code $&{name}_vin $&read $&{name}_out $&{name}_outb '
+                  f'$&{name}_delvto ${name}_mark" >> {STEP_LOG}']
     lines += ["let next = $step + 1", 'set step = "$&next"']
     return lines
 
 
-def control_bracket_end(slices, timing, code, wrong):
+def control_bracket_end(slices, amplifiers, timing, code, wrong):
     """One end of the bracket. An unresolved or wrong reading there stops the search."""
-    lines = [f"set {item.tag}_code = {code}" for item in slices]
-    lines += control_step(slices, timing)
+    lines = [f"set {amplifier.name}_code = {code}" for amplifier in amplifiers]
+    lines += control_step(slices, amplifiers, timing)
     lines += ["if $settled = 0", "set bracket = 0", "end"]
-    for item in slices:
-        lines += [f"if {item.tag}_out {wrong} {item.tag}_outb", "set bracket = 0", "end"]
+    for amplifier in amplifiers:
+        lines += [f"if {amplifier.name}_out {wrong} {amplifier.name}_outb", "set bracket = 0", "end"]
     return lines
 
 
@@ -372,36 +427,45 @@ def control_timing():
     return lines
 
 
-def control_bisection(slices, timing):
+def control_bisection(slices, amplifiers, timing):
     lines = ["", "* bracket ends", "set step = 0", "set bracket = 1"]
-    lines += control_bracket_end(slices, timing, -HALF_CODES, ">")
+    lines += [f"set {amplifier.name}_parked = 0" for amplifier in amplifiers]
+    lines += control_bracket_end(slices, amplifiers, timing, -HALF_CODES, ">")
     lines += ["if $bracket = 1"] + control_timing() + ["end"]
-    lines += control_bracket_end(slices, timing, HALF_CODES, "<")
+    lines += control_bracket_end(slices, amplifiers, timing, HALF_CODES, "<")
 
+    # An amplifier that a middle step leaves undecided has found its trip point there. It is parked at
+    # a bracket end, where it decides at once, so it holds up none of the later runs.
     lines += ["", "* bisection", "if $bracket = 1"]
-    for item in slices:
-        lines += [f"set {item.tag}_low = {-HALF_CODES}", f"set {item.tag}_high = {HALF_CODES}"]
+    for amplifier in amplifiers:
+        lines += [f"set {amplifier.name}_low = {-HALF_CODES}", f"set {amplifier.name}_high = {HALF_CODES}"]
     lines.append(f"repeat {STEPS}")
-    for item in slices:
-        tag = item.tag
-        lines += [f"let {tag}_mid = (${tag}_low + ${tag}_high) / 2", f'set {tag}_code = "$&{tag}_mid"']
-    lines += control_step(slices, timing)
-    for item in slices:
-        tag = item.tag
-        lines += [f"if {tag}_out > {tag}_outb", f'set {tag}_high = "${tag}_code"', "else",
-                  f'set {tag}_low = "${tag}_code"', "end"]
+    for amplifier in amplifiers:
+        name = amplifier.name
+        lines += [f"if ${name}_parked = 1", f"set {name}_code = {PARK_CODE}", "else",
+                  f"let {name}_mid = (${name}_low + ${name}_high) / 2", f'set {name}_code = "$&{name}_mid"', "end"]
+    lines += control_step(slices, amplifiers, timing)
+    for amplifier in amplifiers:
+        name = amplifier.name
+        lines += [f"if ${name}_parked = 0",
+                  f"if abs({name}_out - {name}_outb) <= {SEPARATION!r} * @vsupply[dc]", f"set {name}_parked = 1",
+                  "else",
+                  f"if {name}_out > {name}_outb", f'set {name}_high = "${name}_code"', "else",
+                  f'set {name}_low = "${name}_code"', "end",
+                  "end", "end"]
     lines += ["end", "end"]
     return lines
 
 
-def write_deck(path, circuit, slices, twins, targets, timing, vdd):
-    lines = circuit + ["", "* run stopper", resolved_line(slices, vdd),
-                       "", ".control", "set numdgt=12",
-                       "save sae saiso rwl resolved " + " ".join(f"{item.tag}_out0 {item.tag}_outb0" for item in slices),
+def write_deck(path, circuit, slices, amplifiers, twins, targets, timing, vdd):
+    outputs = " ".join(f"{amplifier.out} {amplifier.outb}" for amplifier in amplifiers)
+    lines = circuit + [f"* measured {' '.join(amplifier.name for amplifier in amplifiers)}",
+                       "", "* run stopper", resolved_line(amplifiers, vdd),
+                       "", ".control", "set numdgt=12", f"save sae saiso rwl resolved {outputs}",
                        f"stop when v(resolved) > {SEPARATION * vdd!r}",
                        "let supply = @vsupply[dc]", f'echo "supply $&supply" > {STEP_LOG}']
     lines += control_delvto(twins, targets)
-    lines += control_bisection(slices, timing)
+    lines += control_bisection(slices, amplifiers, timing)
     lines += [".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
 
@@ -442,7 +506,7 @@ def logged(sections, section, name):
 
 
 def check_delvto(text, twins, targets):
-    """The latch delvto that each slice must show during the bisection, by tag."""
+    """The latch delvto that each amplifier must show during the bisection, by amplifier name."""
     sections = parse_delvto_log(text)
 
     # twins equal after the copy
@@ -478,11 +542,12 @@ def check_delvto(text, twins, targets):
     expected = {}
     items = {item.tag: item for item, _, _ in targets} | {pair[1].tag: pair[1] for pair in twins}
     for tag, item in items.items():
-        name = item.delvto(item.latch).lower()
-        for section in ("shifted", "copied"):
-            if name in sections.get(section, {}):
-                expected[tag] = sections[section][name]
-                break
+        for column, latch in enumerate(item.latches):
+            name = item.delvto(latch).lower()
+            for section in ("shifted", "copied"):
+                if name in sections.get(section, {}):
+                    expected[amplifier_name(tag, column)] = sections[section][name]
+                    break
     return expected
 
 
@@ -491,8 +556,38 @@ def close(value, reference):
     return abs(value - reference) <= 1e-5 * max(abs(reference), 1e-3)
 
 
-def check_steps(text, tags, vdd, latch_delvto=None):
-    """Offsets in mV by slice tag, from a step log whose every line is verified."""
+@dataclass
+class Search:
+    """The end of one amplifier's bisection. undecided_step is the middle step that did not decide,
+    whose input is then the offset, or None."""
+    offset_mv: float
+    undecided_step: int | None = None
+    read_ns: float = 0.0
+
+
+@dataclass
+class Step:
+    """One line of the step log; number is the line's."""
+    number: int
+    index: int
+    code: int
+    vin: float
+    read_ns: float
+    out: float
+    outb: float
+    delvto: float
+    mark: str
+
+    def reads_one(self):
+        return self.out > self.outb
+
+    def unresolved(self):
+        return (f"did not resolve by {self.read_ns:g} ns at {self.vin * 1000:.4f} mV: "
+                f"OUT {self.out:.4g} V, OUTB {self.outb:.4g} V")
+
+
+def parse_steps(text, names, vdd):
+    """The steps of each amplifier, by name, from a step log whose every line is understood."""
     lines = text.splitlines()
     if not lines:
         raise OffsetError(f"{STEP_LOG} is empty")
@@ -506,56 +601,101 @@ def check_steps(text, tags, vdd, latch_delvto=None):
     if not close(supply, vdd):
         raise OffsetError(f"the testbench supply is {supply} V and the corner's is {vdd} V")
 
-    steps = {tag: [] for tag in tags}
+    steps = {name: [] for name in names}
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != 9 or words[0] != "step" or words[1] not in steps:
+        if len(words) != 10 or words[0] != "step" or words[1] not in steps or words[9] not in MARKS:
             raise OffsetError(f"{STEP_LOG} line {number} is not understood: {line!r}")
         try:
             index, code = int(words[2]), int(words[3])
-            vin, read_ns, out, outb, delvto = (float(word) for word in words[4:])
+            vin, read_ns, out, outb, delvto = (float(word) for word in words[4:9])
         except ValueError:
             raise OffsetError(f"{STEP_LOG} line {number} is not understood: {line!r}") from None
-        tag = words[1]
-        if index != len(steps[tag]):
-            raise OffsetError(f"{STEP_LOG} line {number}: step {index} of {tag} is out of order")
+        name, mark = words[1], words[9]
+        step = Step(number, index, code, vin, read_ns, out, outb, delvto, mark)
+        if index != len(steps[name]):
+            raise OffsetError(f"{STEP_LOG} line {number}: step {index} of {name} is out of order")
         if not close(vin, code * CODE_V):
             raise OffsetError(f"{STEP_LOG} line {number}: input {vin} V is not code {code}")
-        if abs(out - outb) <= SEPARATION * vdd:
-            raise OffsetError(f"{tag} did not resolve by {read_ns:g} ns at {vin * 1000:.4f} mV: "
-                              f"OUT {out:.4g} V, OUTB {outb:.4g} V")
-        steps[tag].append((code, out > outb, delvto))
 
-    offsets = {}
-    for tag, record in steps.items():
-        if len(record) < 2:
-            raise OffsetError(f"{STEP_LOG} ends after {len(record)} steps of {tag}")
-        if record[0][:2] != (-HALF_CODES, False) or record[1][:2] != (HALF_CODES, True):
-            raise OffsetError(f"{tag} does not read 0 at -{BRACKET_MV:g} mV and 1 at +{BRACKET_MV:g} mV, "
+        # the mark must agree with the outputs, and a parked amplifier must still decide at once
+        resolved = abs(out - outb) > SEPARATION * vdd
+        if mark == "undecided" and resolved:
+            raise OffsetError(f"{STEP_LOG} line {number}: {name} is marked undecided and its outputs are "
+                              f"{out:.4g} and {outb:.4g} V")
+        if mark != "undecided" and not resolved:
+            raise OffsetError(f"{name} {step.unresolved()}" + (", parked" if mark == "parked" else ""))
+        steps[name].append(step)
+    return steps
+
+
+def check_bracket(name, record):
+    """Both bracket ends decided, 0 at the bottom and 1 at the top."""
+    if len(record) < 2:
+        raise OffsetError(f"{STEP_LOG} ends after {len(record)} steps of {name}")
+    for step, code, reading in ((record[0], -HALF_CODES, False), (record[1], HALF_CODES, True)):
+        if step.code != code:
+            raise OffsetError(f"{STEP_LOG} line {step.number}: {name} starts at code {step.code}, not {code}")
+        if step.mark != "decided":
+            raise OffsetError(f"{name} {step.unresolved()}, a bracket end")
+        if step.reads_one() != reading:
+            raise OffsetError(f"{name} does not read 0 at -{BRACKET_MV:g} mV and 1 at +{BRACKET_MV:g} mV, "
                               "so its offset is outside the bracket")
-        if len(record) != 2 + STEPS:
-            raise OffsetError(f"{STEP_LOG} has {len(record)} steps of {tag} and should have {2 + STEPS}")
 
-        low, high = -HALF_CODES, HALF_CODES
-        for code, reads_one, _ in record[2:]:
-            if 2 * code != low + high:
-                raise OffsetError(f"{tag} stepped to code {code}, not the midpoint of {low} and {high}")
-            if reads_one:
-                high = code
-            else:
-                low = code
-        width_mv = (high - low) * CODE_V * 1000
-        if width_mv > RESOLUTION_MV:
-            raise OffsetError(f"{tag} ended {width_mv:.4f} mV wide")
 
-        draws = {delvto for _, _, delvto in record}
+def check_search(name, record):
+    """The offset of one amplifier from the midpoints after its bracket ends, where an undecided step ends
+    the search at its own input and every later step is parked."""
+    if len(record) != 2 + STEPS:
+        raise OffsetError(f"{STEP_LOG} has {len(record)} steps of {name} and should have {2 + STEPS}")
+
+    low, high = -HALF_CODES, HALF_CODES
+    undecided = None
+    for step in record[2:]:
+        if undecided is not None:
+            if step.mark != "parked" or step.code != PARK_CODE or not step.reads_one():
+                raise OffsetError(f"{STEP_LOG} line {step.number}: {name} is not parked at code {PARK_CODE} "
+                                  f"reading 1 after its undecided step {undecided.index}")
+            continue
+        if step.mark == "parked":
+            raise OffsetError(f"{STEP_LOG} line {step.number}: {name} is parked with no undecided step before")
+        if 2 * step.code != low + high:
+            raise OffsetError(f"{name} stepped to code {step.code}, not the midpoint of {low} and {high}")
+        if step.mark == "undecided":
+            undecided = step
+        elif step.reads_one():
+            high = step.code
+        else:
+            low = step.code
+
+    if undecided is not None:
+        return Search(undecided.code * CODE_V * 1000, undecided.index, undecided.read_ns)
+    width_mv = (high - low) * CODE_V * 1000
+    if width_mv > RESOLUTION_MV:
+        raise OffsetError(f"{name} ended {width_mv:.4f} mV wide")
+    return Search((low + high) / 2 * CODE_V * 1000)
+
+
+def read_steps(text, names, vdd, latch_delvto=None):
+    """Each amplifier's search by name, from a step log whose every line is verified."""
+    steps = parse_steps(text, names, vdd)
+    for name, record in steps.items():
+        check_bracket(name, record)
+    searches = {}
+    for name, record in steps.items():
+        searches[name] = check_search(name, record)
+        draws = {step.delvto for step in record}
         if len(draws) != 1:
-            raise OffsetError(f"the latch delvto of {tag} changed during the bisection: {sorted(draws)}")
-        if latch_delvto and tag in latch_delvto and not close(draws.pop(), latch_delvto[tag]):
-            raise OffsetError(f"the latch delvto of {tag} is not the value that was set, "
-                              f"{latch_delvto[tag]!r}")
-        offsets[tag] = (low + high) / 2 * CODE_V * 1000
-    return offsets
+            raise OffsetError(f"the latch delvto of {name} changed during the bisection: {sorted(draws)}")
+        if latch_delvto and name in latch_delvto and not close(draws.pop(), latch_delvto[name]):
+            raise OffsetError(f"the latch delvto of {name} is not the value that was set, "
+                              f"{latch_delvto[name]!r}")
+    return searches
+
+
+def check_steps(text, names, vdd, latch_delvto=None):
+    """Offsets in mV by amplifier name, from a step log whose every line is verified."""
+    return {name: search.offset_mv for name, search in read_steps(text, names, vdd, latch_delvto).items()}
 
 
 def read_crossings(text, read_ns):
@@ -619,16 +759,24 @@ class Plan:
     slices: list
     twins: list
     targets: list
+    amplifiers: list
 
 
-def plan(library, cells, shifts=(), copy_draw=False):
-    """The slices, twin pairs and shifted fingers of a testbench.
+def plan(library, cells, shifts=(), copy_draw=False, columns=(0,)):
+    """The slices, twin pairs, shifted fingers and measured amplifiers of a testbench.
 
     cells lists (tag, column pair cell). With copy_draw the second cell takes the mismatch
-    draw of the first, device by device.
+    draw of the first, device by device. columns are the amplifiers measured in every slice;
+    a column left out takes the input of column 0.
     """
+    if 0 not in columns or not set(columns) <= set(COLUMNS):
+        raise OffsetError(f"columns {columns} must include 0 and lie in {COLUMNS}")
     slices = [Slice(tag, cell, library) for tag, cell in cells]
     by_tag = {item.tag: item for item in slices}
+    amplifiers = [Amplifier(item, column) for item in slices for column in sorted(set(columns))]
+    names = [amplifier.name for amplifier in amplifiers]
+    if len(set(names)) != len(names) or len(by_tag) != len(slices):
+        raise OffsetError(f"the tags {[tag for tag, _ in cells]} give two amplifiers one name")
 
     # twins by terminals, where only the skew devices (off pfets) may stay alone
     twins = []
@@ -646,51 +794,64 @@ def plan(library, cells, shifts=(), copy_draw=False):
     targets = []
     for shift in shifts:
         item = by_tag[shift.tag]
-        found = item.fingers(shift.polarity, shift.drain, shift.gate)
+        found = item.fingers(shift.polarity, shift.drain, shift.gate, shift.column)
+        nets = item.amplifiers[shift.column]
         if not found or (shift.fingers and len(found) != shift.fingers):
             raise OffsetError(f"{item.cell}: {len(found)} fingers of the {shift.polarity}fet with drain "
-                              f"{item.nets[shift.drain]} and gate {item.nets[shift.gate]}"
+                              f"{nets[shift.drain]} and gate {nets[shift.gate]}"
                               + (f", and {shift.fingers} were expected" if shift.fingers else ""))
         targets += [(item, device, shift.volts) for device in found]
-    return Plan(slices, twins, targets)
+    return Plan(slices, twins, targets, amplifiers)
 
 
 class Testbench:
     """The slices, loads and netlist of one testbench, which a search may simulate many times."""
 
-    def __init__(self, cells, env, shifts=(), copy_draw=False, timing=None, variants=None):
+    def __init__(self, cells, env, shifts=(), copy_draw=False, timing=None, variants=None, columns=(0,)):
         """variants, when given, is a file name and the text of cells that the netlist lacks (written there)."""
         self.timing = timing or Timing()
         self.header, self.netlist, self.folder, self.vdd = environment(env)
         if variants:
             variants = (self.folder / variants[0], variants[1])
         self.library, self.includes, texts = read_library(self.netlist, [cell for _, cell in cells], variants)
-        self.plan = plan(self.library, cells, shifts, copy_draw)
+        self.plan = plan(self.library, cells, shifts, copy_draw, columns)
         self.load = sense_loads(self.library, self.plan.slices, cell_texts=texts)
 
-    def run(self, folder=None, targets=()):
-        """Offsets in mV by tag and the sense timing, with targets shifted on top of the plan's."""
+    def search(self, folder=None, targets=()):
+        """Each measured amplifier's search by name and the sense timing, with targets shifted on top
+        of the plan's. An amplifier whose search ended undecided is named on stderr."""
         folder = Path(folder or self.folder)
         bench = self.plan
         targets = bench.targets + list(targets)
         folder.mkdir(parents=True, exist_ok=True)
         circuit = deck_circuit(bench.slices, self.library, self.header, self.netlist, self.includes,
                                self.timing, self.load)
-        write_deck(folder / DECK, circuit, bench.slices, bench.twins, targets, self.timing, self.vdd)
+        write_deck(folder / DECK, circuit, bench.slices, bench.amplifiers, bench.twins, targets, self.timing,
+                   self.vdd)
         run_ngspice(folder, folder / DECK)
 
         latch_delvto = None
         if bench.twins or targets:
             latch_delvto = check_delvto(read_log(folder / DELVTO_LOG), bench.twins, targets)
-        offsets = check_steps(read_log(folder / STEP_LOG), [item.tag for item in bench.slices], self.vdd,
-                              latch_delvto)
+        searches = read_steps(read_log(folder / STEP_LOG), [amplifier.name for amplifier in bench.amplifiers],
+                              self.vdd, latch_delvto)
         edges = check_timing(read_log(folder / TIMING_LOG), self.timing.read_ns)
-        return offsets, edges
+        for name, found in searches.items():
+            if found.undecided_step is not None:
+                print(f"wursense.offset: {name} was still undecided after {found.read_ns:g} ns at step "
+                      f"{found.undecided_step}, {found.offset_mv:.4f} mV, which ends its search there "
+                      f"({folder / STEP_LOG})", file=sys.stderr)
+        return searches, edges
+
+    def run(self, folder=None, targets=()):
+        """Offsets in mV by amplifier name and the sense timing, with targets shifted on top of the plan's."""
+        searches, edges = self.search(folder, targets)
+        return {name: found.offset_mv for name, found in searches.items()}, edges
 
 
-def measure(cells, env, shifts=(), copy_draw=False, timing=None):
-    """Offsets in mV of the column 0 amplifier of each column pair, by tag, and the sense timing."""
-    return Testbench(cells, env, shifts, copy_draw, timing).run()
+def measure(cells, env, shifts=(), copy_draw=False, timing=None, columns=(0,)):
+    """Offsets in mV of the measured amplifiers of each column pair, by name, and the sense timing."""
+    return Testbench(cells, env, shifts, copy_draw, timing, columns=columns).run()
 
 
 SKEWED = [("skew", "column_pair")]
@@ -698,19 +859,34 @@ BALANCED = [("bal", "column_pair_balanced")]
 AGED = [("skew", "column_pair"), ("bal", "column_pair_balanced")]
 
 
+def undecided(searches):
+    return sum(found.undecided_step is not None for found in searches.values())
+
+
+def measure_pair(cells, env):
+    """Both amplifiers of one cell: offset_mv and offset1_mv, the timing, and the undecided searches, all
+    and amplifier by amplifier (1 where the search ended undecided)."""
+    searches, edges = Testbench(cells, env, columns=COLUMNS).search()
+    tag = cells[0][0]
+    zero, one = searches[amplifier_name(tag, 0)], searches[amplifier_name(tag, 1)]
+    return {"offset_mv": zero.offset_mv, "offset1_mv": one.offset_mv, **edges, "undecided": undecided(searches),
+            "undecided0": int(zero.undecided_step is not None), "undecided1": int(one.undecided_step is not None)}
+
+
 def measure_skewed(env):
-    offsets, edges = measure(SKEWED, env)
-    return {"offset_mv": offsets["skew"], **edges}
+    return measure_pair(SKEWED, env)
 
 
 def measure_balanced(env):
-    offsets, edges = measure(BALANCED, env)
-    return {"offset_mv": offsets["bal"], **edges}
+    return measure_pair(BALANCED, env)
 
 
 def measure_aged(env):
-    offsets, edges = measure(AGED, env, shifts=aging_shifts("skew") + aging_shifts("bal"), copy_draw=True)
-    return {"skewed_mv": offsets["skew"], "balanced_mv": offsets["bal"], **edges}
+    shifts = aging_shifts("skew") + aging_shifts("bal")
+    searches, edges = Testbench(AGED, env, shifts, copy_draw=True, columns=COLUMNS).search()
+    return {"skewed_mv": searches["skew"].offset_mv, "balanced_mv": searches["bal"].offset_mv,
+            "skewed1_mv": searches["skew1"].offset_mv, "balanced1_mv": searches["bal1"].offset_mv,
+            **edges, "undecided": undecided(searches)}
 
 
 def main(argv):

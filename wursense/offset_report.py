@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import sys
+from dataclasses import dataclass
 
 from wursense.corners import CornersError, spec_rows
 
@@ -12,14 +13,25 @@ SPEC_SIGMAS = 6.1
 CONFIDENCE = 0.90
 
 CONFIG = "signoff/sram16x16.toml"
+
+# An amplifier is its cell and column. The undecided figures are 1 in a sample whose search for that
+# amplifier ended at an undecided step, so their mean over the samples gives the count.
 AMPLIFIERS = {
-    "offset.offset_mv": "skewed",
-    "balanced.offset_mv": "balanced",
-    "aged.skewed_mv": "aged skewed",
-    "aged.balanced_mv": "aged balanced",
+    "offset.offset_mv": (("skewed", 0), "offset"),
+    "offset.offset1_mv": (("skewed", 1), "offset"),
+    "offset.undecided0": (("skewed", 0), "undecided"),
+    "offset.undecided1": (("skewed", 1), "undecided"),
+    "balanced.offset_mv": (("balanced", 0), "offset"),
+    "balanced.offset1_mv": (("balanced", 1), "offset"),
+    "balanced.undecided0": (("balanced", 0), "undecided"),
+    "balanced.undecided1": (("balanced", 1), "undecided"),
+    "aged.skewed_mv": (("aged skewed", 0), "offset"),
+    "aged.skewed1_mv": (("aged skewed", 1), "offset"),
+    "aged.balanced_mv": (("aged balanced", 0), "offset"),
+    "aged.balanced1_mv": (("aged balanced", 1), "offset"),
 }
-MC_AMPLIFIERS = ("skewed", "balanced")
-AGED_AMPLIFIERS = ("aged skewed", "aged balanced")
+MC_AMPLIFIERS = (("skewed", 0), ("skewed", 1), ("balanced", 0), ("balanced", 1))
+AGED_CELLS = ("aged skewed", "aged balanced")
 
 # A --corner run evaluates every row of the bench at that corner, so a row named after one
 # corner may hold another's figure. We take the amplifier from the row's figure, and the corner
@@ -29,6 +41,19 @@ WHERE = re.compile(r"(?P<corner>[\w.+-]+), (?P<statistic>mean|sigma) of (?P<samp
 
 class ReportError(Exception):
     pass
+
+
+@dataclass
+class Figures:
+    mean: float
+    sigma: float
+    samples: int
+    undecided: int | None = None
+
+
+def label(amplifier):
+    cell, column = amplifier
+    return f"{cell} amplifier {column}"
 
 
 def spec(mean, sigma):
@@ -101,7 +126,10 @@ def sigma_interval(sigma, samples, confidence=CONFIDENCE):
 # values.csv
 
 def read_values(path, figures):
-    """{(amplifier, corner): {statistic: (value, samples)}} of one values.csv; figures maps row to figure."""
+    """{(amplifier, corner): {statistic: (value, samples)}} of one values.csv; figures maps row to figure.
+
+    The statistics are mean and sigma of the offset, and undecided, the mean of the undecided figure.
+    """
     found = {}
     try:
         with open(path, newline="") as handle:
@@ -111,12 +139,18 @@ def read_values(path, figures):
             for number, line in enumerate(reader, 2):
                 if line["row"] not in figures:
                     raise ReportError(f"{path}, line {number}: the configuration has no row {line['row']!r}")
-                amplifier = AMPLIFIERS.get(figures[line["row"]])
-                if amplifier is None:
+                if figures[line["row"]] not in AMPLIFIERS:
                     continue
+                amplifier, kind = AMPLIFIERS[figures[line["row"]]]
                 where = WHERE.fullmatch(line["where"] or "")
                 if where is None:
                     raise ReportError(f"{path}, line {number}: {line['where']!r} names no corner, mean or sigma")
+                statistic = where["statistic"]
+                if kind == "undecided":
+                    if statistic != "mean":
+                        raise ReportError(f"{path}, line {number}: the undecided count comes from a mean, "
+                                          f"not a {statistic}")
+                    statistic = "undecided"
                 try:
                     value = float(line["value"])
                 except (TypeError, ValueError):
@@ -125,9 +159,9 @@ def read_values(path, figures):
                     raise ReportError(f"{path}, line {number}: {value} is not finite")
                 statistics = found.setdefault((amplifier, where["corner"]), {})
                 figure = (value, int(where["samples"]))
-                if statistics.setdefault(where["statistic"], figure) != figure:
-                    raise ReportError(f"{path}: two rows give different {where['statistic']}s of the "
-                                      f"{amplifier} amplifier at {where['corner']}")
+                if statistics.setdefault(statistic, figure) != figure:
+                    raise ReportError(f"{path}: two rows give different {statistic} figures of the "
+                                      f"{label(amplifier)} at {where['corner']}")
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error}") from None
     if not found:
@@ -135,25 +169,40 @@ def read_values(path, figures):
     return found
 
 
-def gather(paths, config=CONFIG):
-    """{(amplifier, corner): (mean, sigma, samples)} over several values.csv files."""
+def undecided_count(share, samples, where):
+    count = share * samples
+    if abs(count - round(count)) > 0.01 or not 0 <= round(count) <= samples:
+        raise ReportError(f"{where}: an undecided share of {share} is no whole count of {samples} samples")
+    return round(count)
+
+
+def gather(paths, config=CONFIG, undecided=False):
+    """{(amplifier, corner): Figures} over several values.csv files; with undecided, the count of undecided
+    searches is required too."""
     try:
         figures = {name: figure for name, (_, figure) in spec_rows(config).items()}
     except CornersError as error:
         raise ReportError(str(error)) from None
+    needed = {"mean", "sigma"} | ({"undecided"} if undecided else set())
     gathered, source = {}, {}
     for path in paths:
         for key, statistics in read_values(path, figures).items():
+            amplifier, corner = key
             if key in gathered:
-                raise ReportError(f"{source[key]} and {path} both give the {key[0]} amplifier at {key[1]}")
-            if set(statistics) != {"mean", "sigma"}:
-                raise ReportError(f"{path} lacks the {({'mean', 'sigma'} - set(statistics)).pop()} "
-                                  f"of the {key[0]} amplifier at {key[1]}")
-            (mean, samples), (sigma, others) = statistics["mean"], statistics["sigma"]
-            if samples != others:
-                raise ReportError(f"{path}: the mean and sigma of the {key[0]} amplifier at {key[1]} "
-                                  f"have {samples} and {others} samples")
-            gathered[key] = (mean, sigma, samples)
+                raise ReportError(f"{source[key]} and {path} both give the {label(amplifier)} at {corner}")
+            if missing := sorted(needed - set(statistics)):
+                names = " and ".join("undecided count" if name == "undecided" else name for name in missing)
+                raise ReportError(f"{path} lacks the {names} of the {label(amplifier)} at {corner}")
+            samples = {statistics[name][1] for name in statistics}
+            if len(samples) != 1:
+                raise ReportError(f"{path}: the figures of the {label(amplifier)} at {corner} have "
+                                  f"{' and '.join(str(count) for count in sorted(samples))} samples")
+            (mean, count), (sigma, _) = statistics["mean"], statistics["sigma"]
+            found = Figures(mean, sigma, count)
+            if "undecided" in statistics:
+                found.undecided = undecided_count(statistics["undecided"][0], count,
+                                                  f"{path}, the {label(amplifier)} at {corner}")
+            gathered[key] = found
             source[key] = path
     return gathered
 
@@ -161,32 +210,40 @@ def gather(paths, config=CONFIG):
 def mc_table(gathered, corners):
     wanted = [(amplifier, corner) for amplifier in MC_AMPLIFIERS for corner in corners]
     if missing := [key for key in wanted if key not in gathered]:
-        raise ReportError("no figures of " + ", ".join(f"the {amplifier} amplifier at {corner}"
+        raise ReportError("no figures of " + ", ".join(f"the {label(amplifier)} at {corner}"
                                                       for amplifier, corner in missing))
     if extra := sorted(set(gathered) - set(wanted)):
-        raise ReportError("figures not asked for: " + ", ".join(f"{amplifier} at {corner}" for amplifier, corner in extra))
-    lines = [f"| Amplifier | Corner | Samples | Mean, mV | Sigma, mV | Sigma, {100 * CONFIDENCE:.0f}% interval, mV "
-             f"| Spec, mV |", "|---" * 7 + "|"]
-    for amplifier, corner in wanted:
-        mean, sigma, samples = gathered[amplifier, corner]
-        low, high = sigma_interval(sigma, samples)
-        lines.append(f"| {amplifier} | {corner} | {samples} | {mean:.2f} | {sigma:.2f} | {low:.2f} to {high:.2f} "
-                     f"| {spec(mean, sigma):.1f} |")
+        raise ReportError("figures not asked for: " + ", ".join(f"{label(amplifier)} at {corner}"
+                                                               for amplifier, corner in extra))
+    if missing := [key for key in wanted if gathered[key].undecided is None]:
+        raise ReportError("no undecided count of " + ", ".join(f"the {label(amplifier)} at {corner}"
+                                                              for amplifier, corner in missing))
+    lines = [f"| Cell | Amplifier | Corner | Samples | Mean, mV | Sigma, mV | Sigma, {100 * CONFIDENCE:.0f}% "
+             "interval, mV | Spec, mV | Undecided |", "|---" * 9 + "|"]
+    for (cell, column), corner in wanted:
+        found = gathered[(cell, column), corner]
+        low, high = sigma_interval(found.sigma, found.samples)
+        lines.append(f"| {cell} | {column} | {corner} | {found.samples} | {found.mean:.2f} | {found.sigma:.2f} "
+                     f"| {low:.2f} to {high:.2f} | {spec(found.mean, found.sigma):.1f} | {found.undecided} |")
     return lines
 
 
 def aged_lines(gathered):
     corners = {corner for _, corner in gathered}
-    if len(corners) != 1 or {amplifier for amplifier, _ in gathered} != set(AGED_AMPLIFIERS):
-        raise ReportError("an aged report needs both aged amplifiers at one corner")
+    wanted = {(cell, column) for cell in AGED_CELLS for column in (0, 1)}
+    if len(corners) != 1 or {amplifier for amplifier, _ in gathered} != wanted:
+        raise ReportError("an aged report needs both amplifiers of both aged cells at one corner")
     corner = corners.pop()
-    lines, specs = [], []
-    for amplifier in AGED_AMPLIFIERS:
-        mean, sigma, samples = gathered[amplifier, corner]
-        specs.append(spec(mean, sigma))
-        lines.append(f"{amplifier} at {corner}, {samples} samples: mean {mean:.2f} mV, sigma {sigma:.2f} mV, "
-                     f"spec {specs[-1]:.2f} mV")
-    lines.append(f"aged improvement: {100 * (1 - specs[0] / specs[1]):.1f} %")
+    lines, specs = [], {}
+    for column in (0, 1):
+        for cell in AGED_CELLS:
+            found = gathered[(cell, column), corner]
+            specs[cell, column] = spec(found.mean, found.sigma)
+            lines.append(f"{label((cell, column))} at {corner}, {found.samples} samples: mean {found.mean:.2f} mV, "
+                         f"sigma {found.sigma:.2f} mV, spec {specs[cell, column]:.2f} mV")
+    for column in (0, 1):
+        improvement = 1 - specs[AGED_CELLS[0], column] / specs[AGED_CELLS[1], column]
+        lines.append(f"aged improvement, amplifier {column}: {100 * improvement:.1f} %")
     return lines
 
 
@@ -194,17 +251,18 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m wursense.offset_report")
     modes = parser.add_subparsers(dest="mode", required=True)
     parser.add_argument("--config", default=CONFIG, help="the configuration that the runs used")
-    mc = modes.add_parser("mc", help="skewed and balanced amplifiers at each corner, one table")
+    mc = modes.add_parser("mc", help="both amplifiers of the skewed and balanced cells at each corner, one table")
     mc.add_argument("--corners", required=True, help="the corners, in the order of the table")
     mc.add_argument("values", nargs="+", help="values.csv files of offset and balanced runs")
-    aged = modes.add_parser("aged", help="both aged amplifiers and the improvement")
+    aged = modes.add_parser("aged", help="both amplifiers of both aged cells and the improvements")
     aged.add_argument("values", help="values.csv of an aged run")
     args = parser.parse_args(argv[1:])
     try:
         if args.mode == "mc":
-            lines = mc_table(gather(args.values, args.config), args.corners.replace(",", " ").split())
+            lines = mc_table(gather(args.values, args.config, undecided=True), args.corners.replace(",", " ").split())
             lines.append(f"\nSpec is abs(mean) + {SPEC_SIGMAS} sigma. The sigma interval is two-sided, "
-                         "from chi-square on samples - 1 degrees of freedom.")
+                         "from chi-square on samples - 1 degrees of freedom. Undecided counts the samples "
+                         "whose search for that amplifier ended at a step that did not decide, at that step's input.")
         else:
             lines = aged_lines(gather([args.values], args.config))
     except ReportError as error:

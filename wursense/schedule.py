@@ -29,10 +29,15 @@ class Schedule:
     wake_inputs: tuple = None
     current_window: tuple = None
     pd_release_ns: float = None
-    timed: tuple = ()
+    # edges of the reads whose sense timing and holding bits are measured, which the bench resolves
+    # finely; None is every read
+    resolved: tuple = None
 
     def reads(self):
         return [access for access in self.accesses if not access.write]
+
+    def resolved_reads(self):
+        return [access for access in self.reads() if self.resolved is None or access.edge in self.resolved]
 
     def access_at(self, edge):
         for access in self.accesses:
@@ -61,8 +66,7 @@ def pattern():
         accesses.append(Access(33 + word, True, word, ~checkerboard(word) & 0xFFFF))
         accesses.append(Access(49 + word, False, word, ~checkerboard(word) & 0xFFFF))
     accesses.sort(key=lambda access: access.edge)
-    # the first read of each checkerboard, whose SAISO and SAE edges are resolved finely
-    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS, timed=(17, 18))
+    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS)
 
 
 POWERDOWN_WORD = 5
@@ -72,13 +76,16 @@ STOP_NS = 40.0
 
 def powerdown():
     edges = [PERIOD_NS * (index + 1) for index in range(19)]
-    edges += [PERIOD_NS * (index + 1) + STOP_NS for index in range(19, 46)]
+    edges += [PERIOD_NS * (index + 1) + STOP_NS for index in range(19, 48)]
     data = {word: address_word(word) for word in range(WORDS)}
     accesses = [Access(1 + word, True, word, data[word]) for word in range(WORDS)]
     # one more write on the edge that first samples PD high
     data[POWERDOWN_WORD] = ~data[POWERDOWN_WORD] & 0xFFFF
     accesses.append(Access(17, True, POWERDOWN_WORD, data[POWERDOWN_WORD]))
     order = [POWERDOWN_WORD] + [word for word in range(WORDS) if word != POWERDOWN_WORD]
+    # Q must hold its bits through a read of the same word, and through one that shares half of them
+    # (0x0F0F, then 0x5A5A)
+    order += [order[-1], POWERDOWN_WORD]
     for offset, word in enumerate(order):
         accesses.append(Access(30 + offset, False, word, data[word]))
     release = edges[28] + PD_RELEASE_NS
@@ -86,7 +93,7 @@ def powerdown():
         "powerdown",
         edges,
         accesses,
-        edges[45] + PERIOD_NS,
+        edges[47] + PERIOD_NS,
         pd_high=[(edges[16] + INPUT_DELAY_NS, release)],
         # VDDP is discharged while the clock is stopped and then left to settle where leakage holds it
         discharge=[(edges[18] + 6.0, edges[18] + 36.0)],
@@ -94,6 +101,7 @@ def powerdown():
         wake_inputs=(1, 1, WAKE_ADDRESS, 0x0000),
         current_window=(edges[23], edges[28]),
         pd_release_ns=release,
+        resolved=(46, 47),
     )
 
 

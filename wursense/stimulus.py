@@ -6,7 +6,12 @@ import sys
 
 from .schedule import BITS, INPUT_DELAY_NS, PERIOD_NS, RESET_RELEASE_NS, SCHEDULES
 
-SIGNALS = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)] + ["PD", "RST_N", "DIS"]
+SIGNALS = (["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)]
+           + ["PD", "RST_N", "DIS", "RESOLVE"])
+# The bench holds the solver's step short over the reads that RESOLVE marks. It changes while CLK is
+# low, 3 ns before the read's edge and 7 ns after it.
+RESOLVE_LEAD_NS = 3.0
+RESOLVE_TAIL_NS = 7.0
 
 
 def levels(schedule):
@@ -46,6 +51,11 @@ def levels(schedule):
     for start, stop in schedule.discharge:
         put(start, "DIS", 1)
         put(stop, "DIS", 0)
+    if schedule.resolved is None:
+        put(0.0, "RESOLVE", 1)
+    for index in schedule.resolved or ():
+        put(schedule.edges[index] - RESOLVE_LEAD_NS, "RESOLVE", 1)
+        put(schedule.edges[index] + RESOLVE_TAIL_NS, "RESOLVE", 0)
 
     state = {}
     for time in sorted(changes):
@@ -63,22 +73,6 @@ def _in_powerdown(schedule, edge):
 
 
 EDGE_NS = 0.2
-# The transient steps 30 to 70 ps across an 80 ps SAE edge, too coarse to measure it, so a source
-# of breakpoints alone forces 20 ps steps over the sense timing of the timed reads.
-TICK_NS = 0.02
-TICK_WINDOW_NS = (0.6, 3.2)
-
-
-def ticks(schedule):
-    """Breakpoint times in ns over the sense window of every timed read."""
-    times = []
-    low, high = TICK_WINDOW_NS
-    for index in schedule.timed:
-        edge = schedule.edges[index]
-        times += [round(edge + low + step * TICK_NS, 6) for step in range(round((high - low) / TICK_NS) + 1)]
-    return times
-
-
 def write(schedule, path):
     """One PWL source a signal, named V<signal> and driving <signal>_s, between 0 and {vdd}.
 
@@ -101,8 +95,6 @@ def write(schedule, path):
             continue
         body = " ".join(f"{time:g}n " + ("{vdd}" if value else "0") for time, value in points[signal])
         lines.append(f"V{signal} {signal.lower()}_s 0 pwl({body})")
-    if schedule.timed:
-        lines.append("VTICK tick 0 pwl(0n 0 " + " ".join(f"{time:g}n 0" for time in ticks(schedule)) + ")")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

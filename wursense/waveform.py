@@ -52,6 +52,38 @@ class Waveforms:
                     return moment
         return None
 
+    def span(self, time):
+        """Length of the solver step that contains a time inside the run."""
+        if not self.time[0] < time <= self.time[-1]:
+            raise WaveformError(f"{time:g} s lies outside the run's steps")
+        index = bisect.bisect_left(self.time, time)
+        return self.time[index] - self.time[index - 1]
+
+    def longest_step(self, start, stop):
+        """The longest solver step that overlaps [start, stop], and the time at which it begins."""
+        if not self.time[0] <= start < stop <= self.time[-1]:
+            raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run")
+        longest, begins = 0.0, start
+        first = max(bisect.bisect_right(self.time, start), 1)
+        for index in range(first, len(self.time)):
+            if self.time[index - 1] >= stop:
+                break
+            span = self.time[index] - self.time[index - 1]
+            if span > longest:
+                longest, begins = span, self.time[index - 1]
+        return longest, begins
+
+    def deviation(self, name, level, start, stop):
+        """Largest distance of a trace from a level over [start, stop], on its own samples and both ends."""
+        values = self.trace(name)
+        largest = max(abs(self.value(name, start) - level), abs(self.value(name, stop) - level))
+        first = bisect.bisect_right(self.time, start)
+        for index in range(first, len(self.time)):
+            if self.time[index] >= stop:
+                break
+            largest = max(largest, abs(values[index] - level))
+        return largest
+
     def average(self, name, start, stop):
         """Time average of a trace over [start, stop] by the trapezoid rule on its own samples."""
         if not self.time[0] <= start < stop <= self.time[-1]:

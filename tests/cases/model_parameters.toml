@@ -1,10 +1,14 @@
 # Test input: one corner of round numbers, written for tests/test_model.py; its known answers are worked there.
+# The wordline rises straight from 0 at -0.1 ns to VDD at 0.1 ns, and the cell conducts from 0.6 V up.
 [corner.tt]
 vdd = 1.8
 veff = 1.6
 skew_ratio = 0.02
 noise_mv = 0.5
-cell_current_ua = 100.0
+wordline_ns = [-0.1, 0.1]
+wordline_v = [0.0, 1.8]
+cell_gate_v = [0.0, 0.6, 1.8]
+cell_current_ua = [0.0, 0.0, 100.0]
 bitline_ff = 50.0
 latch_tau_ns = 0.1
 latch_ff = 30.0

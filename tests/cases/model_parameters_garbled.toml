@@ -4,7 +4,10 @@ vdd = 1.8
 veff = 1.6
 skew_ratio = 0.02
 noise_mv = 0.5
-cell_current_ua = 100.0
+wordline_ns = [-0.1, 0.1]
+wordline_v = [0.0, 1.8]
+cell_gate_v = [0.0, 0.6, 1.8]
+cell_current_ua = [0.0, 0.0, 100.0]
 bitline_ff = fifty
 latch_tau_ns = 0.1
 latch_ff = 30.0

@@ -80,9 +80,10 @@ row isolation_first now measures exactly that lead.
 ## SAE edge mis-measured on a coarse time grid
 
 The pattern bench's transient took 30 to 70 ps steps through the sense window, and the 10 to 50%
-SAE edge read 80.9 ps where a fine run gave 76.7 ps. The stimulus now places PWL breakpoints every
-20 ps for 2.6 ns after each timed clock edge, which holds the solver's step near the edges without
-a global step limit.
+SAE edge read 80.9 ps where a fine run gave 76.7 ps. The stimulus then placed PWL breakpoints every
+20 ps for 2.6 ns after the clock edges of two reads, which held the solver's step near the edges
+without a global step limit. The other reads stayed coarse (the "Split and access time judged on an
+unresolved read" section).
 
 ## Latch sizing from the Pelgrom coefficient, not from the kit's draw
 
@@ -254,23 +255,35 @@ of `make model-parameters` on the tree of c61fec8).
 
 ## Model split above the pattern bench's
 
-The pattern bench's split is the smaller of the bitline split at SAE and the latch nodes' split when
-SAE starts, over 16 columns and 32 reads; at tt its median latch split is 241 mV and its smallest
-198 mV (read at edge 64, odd columns), at ss_cold 198 and 67 mV (CI run of e9dfa1f). The model gives
-one read of one column:
-- A straight bitline ramp stopped where it meets SAISO + |Vtp|: 704 mV at tt.
-- The latch node following the bitline through the pass gate's time constant (0.112 ns, from an AC
-  transfer with SAISO low), the latch node's capacitance counted in the bitline's: 438 mV.
-- The bitline (11.4 fF) and the latch node (29.9 fF) apart, the node's time constant growing as
-  the pass gate's overdrive falls: 519 mV.
-- The high node's share through the nodes' coupling (9%, from the same AC run) taken off: 472 mV at
-  tt, 412 mV at ss_cold.
-The pattern's waveforms at tt show where the rest is: the bitline falls at about 5 V/ns in its first
-50 ps, where the model's full read current into 11.4 fF gives 12.6 V/ns, because the wordline is
-still rising; and SAISO starts about 0.15 ns after the bitline, where the model's replica timing puts
-it 0.175 ns after the replica's wordline crosses half VDD. The model's split stays 2 times the
-pattern's median at tt and ss_cold, so its failure rate is optimistic by that margin; the
-transistor split rows are what the specification holds.
+The model's split was about twice the transistors'. Against the pattern bench's smallest split on a
+resolved time grid (230 mV at tt and 186 mV at ss_cold, from a run with 20 ps breakpoints over every
+read) it gave 472 and 412 mV. It gave the cell its full read current from the replica wordline's
+half-VDD crossing while the row's wordline was still rising, and it took SAISO's and SAE's crossings
+from the offset bench, whose replica wordline a kit buffer drives. (Before the pattern bench resolved
+every read, its smallest split read 198 mV at tt and 67 mV at ss_cold, from one read that the solver
+crossed in two or three steps; the "Split and access time judged on an unresolved read" section.)
+
+The model bench now simulates a read of row 0 from the clock as the macro wires it: the control
+block, the wordline driver, the row's cells, the two columns of column pair 0, the replica column,
+the header's clamps, and the loads of the other column pairs and the output latch on SAISO and SAE.
+The model takes from it the row's wordline against time and SAISO's and SAE's crossings, all from
+the wordline's half-VDD crossing, and the cell's read current against its wordline from a DC sweep
+of the bitcell. Three attempts, against 230 and 186 mV (`make model-parameters JOBS=2` on the
+working tree of 41c889c; the first two with the linear pass-gate law):
+
+| Attempt | tt, mV | ss_cold, mV |
+|---|---|---|
+| wordline and sense timing from the read deck | 329.3 (+43%) | 272.6 (+47%) |
+| and BLB floating in the AC run of the pass gate and the high node's share | 300.2 (+31%) | 256.3 (+38%) |
+| and the pass gate saturated once the drop across it passes its overdrive | 250.5 (+9%) | 197.2 (+6%) |
+
+The second attempt mends a measurement. The AC run held BLB with a source, so SAOUTB followed SAOUT
+by 9%, where with BLB floating as in a read it follows by 21% at tt. The third mends the law. By the
+time SAISO rises the bitline is about 0.5 V below the latch node, so the pass gate is saturated and
+lets the node go sooner than the linear law did. The read deck's own column pair reads 277 and
+248 mV at tt (amplifiers 0 and 1) and 217 and 199 mV at ss_cold, and the model sits near
+amplifier 1. What is left is in the high node: the model keeps its share to the end, while the
+transistors' high node recovers to about 13% at tt as SAISO's edge lifts both nodes.
 
 ## Planted bitcell fault that the model could not see
 
@@ -292,6 +305,19 @@ In a .control block, `alter vsaiso dc = {vdd}` is not an expression: the value m
 With the pass gates off and SAE low the latch nodes of a column pair float, and the operating point
 fails with "Dynamic gmin stepping failed"; the bitline deck holds them at VDD through 1 Gohm.
 
+In the model bench's read deck, the row's other bitlines left floating on their wire capacitors sent
+the operating point at sf_hot to true gmin stepping, which left those cells at their metastable
+point (0.77 V on both nodes) despite their .nodeset. Tied to the supply they converge at once, and
+the wordline's edge moves by 0.4 ps at tt against two real columns.
+
+## Read failure rates beyond the Gaussian tail
+
+The model printed its failure rate as a base-10 logarithm down to -6418, from an asymptotic tail far
+beyond where the offset's distribution is known. The tail is now taken to 8 sigma of margin. A data
+value whose margin passes it counts at Q(8), 6.2e-16, and a read whose smallest margin passes it is
+printed as a bound with its margin. The margins are 60 to 89 sigma at the five corners, so every
+rate is a bound.
+
 ## Offset benches spending most of their time after the decision
 
 Every bisection step simulated to a fixed read time (3.5 ns, then 10 and 30 ns for a step still
@@ -301,7 +327,9 @@ nothing at ss_cold. Each run now stops as soon as every slice's outputs are 0.8 
 high (ngspice's stop when on a probe node that loads nothing), up to 30 ns. On 8 samples at ss_cold
 and at tt the offsets and SAE edges were identical to the last digit and the CPU time fell by 40%
 and 23%. Loosening the pattern deck's reltol to 2e-3 saved 16% of its CPU but moved its smallest
-split at tt from 198 to 96 mV, so it was not kept.
+split at tt from 198 to 96 mV, so it was not kept. Both figures came from one read that the solver
+crossed in two or three steps, which is what reltol moved (the "Split and access time judged on an
+unresolved read" section).
 
 ## Balanced amplifier hanging at ss_cold in make mc
 
@@ -312,3 +340,55 @@ the Mdown pair has little gain. The other corners and amplifiers of that run fin
 report stops at the first missing statistic, so the README keeps the table of 58a5af7. A read never
 puts the latch this close to its trip point (the smallest split is 67 mV at ss_cold), but the
 bench's search does; the slow regeneration at ss_cold is not mended in this landing.
+
+A step that cannot decide has found the trip point to within that step, so such a middle step now
+ends that amplifier's search, with the step's input as its offset. The step log marks it undecided,
+the bench counts it (figure undecided, and undecided0 and undecided1 for the two amplifiers), and
+the amplifier is then parked at the top of the bracket, where it decides at once, so it costs no
+more 30 ns runs. An undecided bracket end still fails the sample. With both amplifiers driven from
+their own sources, sample 44 of the balanced cell at ss_cold now decides at 0.625 mV after 26.66 ns
+(`signoff sim` of the balanced bench at ss_cold, 45 samples). Its deck run again by hand with a
+20 ns read ends amplifier 0 undecided at 0.625 mV (both outputs at 1.62 V), while amplifier 1
+reaches the same 1.64 mV as the full run, and the log passes the check.
+
+## Both amplifiers of the column pair measured
+
+Amplifier 1 is drawn differently from amplifier 0 (its bitlines pass amplifier 0 stacked, and it
+has its own SAISO coupling), but every offset bench measured amplifier 0 only, with one source a
+side feeding both columns. Each column now has its own bitline sources, and one transient serves
+both bisections. The run stops once every measured amplifier has decided. In 4 samples of the
+offset and aged benches at tt, amplifier 0 read the same to the last digit as before, and the
+simulated time per sample grew by 1 to 6%.
+
+## Split and access time judged on an unresolved read
+
+The pattern bench resolved the sense window of two reads only (edges 17 and 18). Every other read
+was stepped by whatever breakpoints lay near it, and the last read (edge 64), after which no input
+changes, crossed its sense window in two or three steps of 83 ps at tt and 127 ps at ss_cold. That
+read set the locked rows: split 197.8 mV at tt and 66.8 mV at ss_cold, access time 1.577 and
+2.505 ns (CI run of 7b4b36e). The same read explains the split falling from 198 to 96 mV when reltol
+was loosened (the "Offset benches spending most of their time after the decision" section).
+
+Breakpoints every 20 ps over every read would have fixed it at about 2.5 times the bench's CPU,
+because ngspice cuts its step to a tenth of the gap after each breakpoint and restarts at first
+order, so each tick costs about four steps. The bench now bounds the step instead. Two B sources
+in quadrature at 14 GHz drive capacitors of their own, so that the truncation error of their charge
+holds the step near 9 ps, and a gate opens them only over a read. Four versions were tried, each a
+pattern run whose crossings were compared with a reference:
+
+| Gate opens at | Result |
+|---|---|
+| SAISO's rise, 12 GHz | the pair took 150 to 250 ps to take hold after the abrupt opening, and SAISO's own crossing still fell in a 20 to 57 ps step |
+| the replica bitline's fall, 16 GHz | at ss_cold every read but the last resolved to within 3 ps of the reference; in the last read the steps were 230 ps, longer than the sources' period, so the sampled sine aliased and never cut them |
+| PCH_B's rise, 16 GHz | 8 ps steps in every read, but SAISO 55 ps late at tt, because the clock path from CLK to PCH_B was still crossed in 50 to 130 ps steps |
+| CLK's rise in a read (RD), 14 GHz | within 4 ps and 1.5 mV of the reference in access time, crossings and split |
+
+The reference is the same deck cut at 200 ns with the pair at 32 GHz from CLK's rise, which agrees
+with one ticked every 5 ps from 0.2 ns after the edge to within 0.6 ps in access time at tt. At
+CLK's rise the clock ramp's own breakpoints have just cut the step to a few ps, so the pair takes
+hold at once. The gate closes once SAE, delayed through 0.5 ns, is high and no amplifier output or
+bit of Q is between its rails. wursense.measure refuses a read whose solver step across any of its
+measured crossings, or anywhere between its first and last, exceeds 15 ps. The powerdown bench
+resolves only the two reads whose figures need it, the same word read twice and a word sharing
+half its bits, and counts wrong bits in the others from Q just before the next edge.
+
