@@ -412,3 +412,69 @@ it. Its cases:
      - It is the model's own row of the split against its spec, as the fault needs; the locked
        split rows stay on the transistors.
      - signoff/sram16x16.toml
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (commit 41c889c, both configurations passing in a fresh clone) was reviewed
+from its extracted netlists, benches and waveforms, with the pattern bench run again with every
+read's sense window ticked, the input latches timed at ss_cold, the bitcell's write trip run at tt
+and fs_cold, and the model run across the read-1 fraction. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The split rows and the access time are set by the last read of the pattern bench, after
+       which no input changes, so the solver crosses its sense window in two or three steps of 83
+       to 127 ps. It reads a split of 197.8 mV at tt and 66.8 mV at ss_cold where a fine grid gives
+       230 to 247 and 186 to 195 mV, and an access time about 60 ps too long.
+     - serious
+     - Every read of the pattern bench, and the two reads of the powerdown bench whose holding bits
+       are judged, run on a solver step held near 9 ps from CLK's rise to Q by two 14 GHz sources in
+       quadrature that load nothing. The measurement refuses a read whose step across any measured
+       crossing, or between its first and last, exceeds 15 ps (design notes).
+     - tests/test_measure.py (a coarse read, one long step at each kind of crossing, a long step
+       inside the window); the pattern and powerdown benches at every corner
+   * - S2
+     - A bisection step near the trip point can stay metastable for the whole 30 ns read, and
+       make mc stopped on one balanced sample at ss_cold at 0.625 mV.
+     - moderate
+     - An undecided middle step ends that amplifier's search at its input, is marked in the step
+       log and counted by the bench and by make mc's table; the amplifier is parked at a bracket
+       end. An undecided bracket end still fails.
+     - tests/test_offset.py (a log whose middle step is undecided, and the parking and bracket
+       cases); make mc
+   * - S3
+     - Only amplifier 0 of each column pair is measured, while amplifier 1 is drawn differently
+       (stacked bitlines past amplifier 0, its own SAISO coupling).
+     - moderate
+     - Each column has its own bitline sources and both amplifiers are bisected in the same
+       transients. Amplifier 1's mean and sigma are rows of their own at every corner, and the
+       offset spec and split-over-spec goals are also taken over the worse of the two.
+     - rows offset1_mean_CORNER, offset1_sigma_CORNER, balanced1_*, aged_*1_*; goals
+       offset_spec_pair_CORNER_mv, split_over_pair_spec_CORNER, aged_improvement1; tests/test_aging.py
+   * - S4
+     - Every read of the pattern flips every bit of Q, so nothing shows a Q that must hold through
+       SAE while the high latch node dips to 0.94 V at ss_cold.
+     - moderate
+     - The powerdown bench reads the last word again and then a word sharing half its bits, and
+       both benches measure the largest excursion of a holding bit of Q on a resolved grid (the
+       pattern's edge 49 reads the word already on Q).
+     - rows q_hold_pattern and q_hold_powerdown (at most 10% of VDD) at every corner;
+       tests/test_measure.py
+   * - S5
+     - The model's split is twice the resolved transistor split (472 against 230 mV at tt), and its
+       failure rate of 1e-3765 is a Gaussian tail beyond 100 sigma.
+     - moderate
+     - The model bench simulates a read of one row from the clock and gives the model the row's
+       wordline, the cell current against it, and SAISO's and SAE's timing; the pass gate saturates.
+       The failure rate is a number only up to 8 sigma of margin and a bound beyond.
+     - goals model_split_match_CORNER (within 25%); rows model_margin_sigma_CORNER and
+       model_failure_bound_CORNER; tests/test_model.py

@@ -3,6 +3,7 @@
 import contextlib
 import io
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -211,6 +212,18 @@ class DeckTest(unittest.TestCase):
         bench = offset.plan(self.library, offset.SKEWED, columns=offset.COLUMNS)
         line = offset.resolved_line(bench.amplifiers, 1.8)
         self.assertIn("min(abs(v(skew_out0) - v(skew_outb0)), abs(v(skew_out1) - v(skew_outb1)))", line)
+
+    def test_run_stops_beyond_the_deciding_separation(self):
+        # a run stopped at 0.8 VDD itself logged 1.61651 and 0.320511 V at 1.62 V (fs_cold, make mc),
+        # which the six printed digits leave on the line
+        bench = offset.plan(self.library, offset.SKEWED, columns=offset.COLUMNS)
+        with tempfile.TemporaryDirectory(prefix="wursense_deck_") as folder:
+            path = Path(folder) / "offset.sp"
+            offset.write_deck(path, [], bench.slices, bench.amplifiers, [], [], offset.Timing(), 1.62)
+            stops = re.findall(r"^stop when v\(resolved\) > (\S+)$", path.read_text(), re.MULTILINE)
+        self.assertEqual(len(stops), 1)
+        self.assertGreater(float(stops[0]), offset.SEPARATION * 1.62 + 0.01)
+        self.assertLess(float(stops[0]), 1.62)
 
     def test_each_column_has_its_own_sources(self):
         bench = offset.plan(self.library, offset.SKEWED, columns=offset.COLUMNS)

@@ -31,6 +31,9 @@ SENSE_NETS = ("SAISO", "SAE")
 BRACKET_MV = 160.0
 RESOLUTION_MV = 0.2
 SEPARATION = 0.8
+# A run stops a little beyond the separation that decides, because ngspice stops at the crossing
+# itself and the six digits of the log would then leave the last amplifier on the line.
+STOP_SEPARATION = 0.82
 # a run may stop only once SAE is this high, so that its crossings are all in the run
 SAE_HIGH = 0.9
 AGING_V = 0.030
@@ -462,7 +465,7 @@ def write_deck(path, circuit, slices, amplifiers, twins, targets, timing, vdd):
     lines = circuit + [f"* measured {' '.join(amplifier.name for amplifier in amplifiers)}",
                        "", "* run stopper", resolved_line(amplifiers, vdd),
                        "", ".control", "set numdgt=12", f"save sae saiso rwl resolved {outputs}",
-                       f"stop when v(resolved) > {SEPARATION * vdd!r}",
+                       f"stop when v(resolved) > {STOP_SEPARATION * vdd!r}",
                        "let supply = @vsupply[dc]", f'echo "supply $&supply" > {STEP_LOG}']
     lines += control_delvto(twins, targets)
     lines += control_bisection(slices, amplifiers, timing)
