@@ -392,3 +392,12 @@ measured crossings, or anywhere between its first and last, exceeds 15 ps. The p
 resolves only the two reads whose figures need it, the same word read twice and a word sharing
 half its bits, and counts wrong bits in the others from Q just before the next edge.
 
+## A run stopped on the line
+
+The first make mc with both amplifiers measured failed one sample of 200 at fs_cold: amplifier 1
+logged 0.320511 and 1.61651 V at 1.62 V, 1.29600 V apart, where 0.8 VDD is 1.296 V. The run stopper
+ended the transient at the crossing of the least resolved amplifier's separation with 0.8 VDD
+itself, so that amplifier sat on the line and its six logged digits put it below. The deck read it
+as decided and the log check as not, and the sample failed. The stopper now waits for 0.82 VDD, so
+the last amplifier to decide is 33 mV clear of the line at 1.62 V.
+
