@@ -113,10 +113,12 @@ extract: layout
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py
 
-# doc/datasheet.md and its plots from the runs that make test leaves; MACRO=, CORE= and CORNERS= on the
-# command line name other run folders (CORNERS a make corners run, which build/make/corners is by default)
+# doc/datasheet.md and its plots from the runs that make test leaves; MACRO=, CORE=, CORNERS= and TIMING= on the
+# command line name other run folders (CORNERS a make corners run, which build/make/corners is by default,
+# and TIMING a make timing run, build/make/timing by default)
 datasheet: RUNS = $(if $(MACRO),--macro $(MACRO)) $(if $(CORE),--core $(CORE)) \
-	$(if $(filter command line,$(origin CORNERS)),--corners $(CORNERS))
+	$(if $(filter command line,$(origin CORNERS)),--corners $(CORNERS)) \
+	$(if $(filter command line,$(origin TIMING)),--timing $(TIMING))
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(strip $(RUNS))
 

@@ -2,7 +2,7 @@
 """Generator of doc/datasheet.md and of its plots doc/img/datasheet_offset.png, datasheet_skew.png,
 datasheet_read.png, datasheet_wake.png and datasheet_corners.png, from the runs that signoff and make leave.
 
-    python3 scripts/datasheet.py [--macro DIR] [--core DIR] [--corners DIR] [--parameters FILE]
+    python3 scripts/datasheet.py [--macro DIR] [--core DIR] [--corners DIR] [--timing DIR] [--parameters FILE]
 """
 
 import argparse
@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from wursense import corners as sweep, model, schedule  # noqa: E402
+from wursense import corners as sweep, liberty, model, schedule, setup_hold  # noqa: E402
 from wursense.measure import probe  # noqa: E402
 from wursense.waveform import WaveformError, read as read_waveforms  # noqa: E402
 
@@ -33,6 +33,7 @@ CROSSINGS_CONFIG = "characterise/crossings.toml"
 DEFAULT_MACRO = ROOT / "build" / "signoff" / "sram16x16"
 DEFAULT_CORE = ROOT / "build" / "signoff" / "core"
 DEFAULT_CORNERS = ROOT / "build" / "make" / "corners"
+DEFAULT_TIMING = ROOT / "build" / "make" / "timing"
 DEFAULT_PARAMETERS = ROOT / "characterise" / "model_parameters.toml"
 DOCUMENT = ROOT / "doc" / "datasheet.md"
 IMAGES = ROOT / "doc" / "img"
@@ -792,6 +793,59 @@ def crossing_points(folder, locked):
     return points, label, ", ".join(sorted(views))
 
 
+@dataclass
+class Timing:
+    """The setup and hold table of a make timing run, and each corner's largest hold beside the
+    clock-to-Q of the kit's flop."""
+    label: str
+    lines: list
+    columns: list
+
+    def worst(self, kind):
+        """The largest setup or hold of any input, its input and its corner."""
+        return max((figures[f"{name.lower()}_{kind}_ns"], name, corner)
+                   for corner, figures, _, _ in self.columns for name in setup_hold.INPUTS)
+
+
+def timing_run(folder, locked):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"no timing run folder {folder}")
+    found = sorted((log.parent for log in folder.glob(f"*/spec/timing/*/{setup_hold.STEP_LOG}")),
+                   key=lambda path: (locked.index(path.name) if path.name in locked else len(locked), path.name))
+    if not found:
+        raise DatasheetError(f"{folder} holds no CORNER/spec/timing/CORNER/{setup_hold.STEP_LOG} of make timing")
+    lines, failures = setup_hold.table(found)
+    if failures:
+        raise DatasheetError("timing run: " + "; ".join(failures))
+    lines = [line for line in lines if not line.startswith("| CPU minutes ")]
+    columns = []
+    for path in found:
+        try:
+            corner, figures = setup_hold.corner_run(path)
+            flop, library = liberty.flop_clock_to_q(corner)
+        except (setup_hold.SetupHoldError, liberty.LibertyError, ValueError) as error:
+            raise DatasheetError(f"timing run, {path}: {error}") from None
+        columns.append((corner, figures, flop, library))
+    stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in found)
+    when = datetime.fromtimestamp(stamp, timezone.utc)
+    commit = git(folder, "describe", "--always", "--dirty")
+    committed = git(folder, "log", "-1", "--format=%ct")
+    if commit and committed.isdigit() and int(committed) <= stamp:
+        label = f"the make timing run of commit {commit} on {when:%Y-%m-%d}"
+    else:
+        label = f"the make timing run in {shown(folder)} of {when:%Y-%m-%d}"
+    return Timing(label, lines, columns)
+
+
+def margin_lines(timing):
+    out = [f"| Corner | Largest hold, ns | {liberty.FLOP} clock-to-Q, ns | Margin, ns | Liberty |",
+           "|---" * 5 + "|"]
+    out += [f"| {corner} | {figures['hold_largest_ns']:.3f} | {flop:.3f} | {flop - figures['hold_largest_ns']:.3f} "
+            f"| {library} |" for corner, figures, flop, library in timing.columns]
+    return out
+
+
 # document
 
 def corner_table(config):
@@ -859,9 +913,11 @@ class Inputs:
     skew: list
     skew_label: str
     parameters: Path
+    timing: Timing = None
 
 
-def gather(macro_folder, core_folder, corners_folder, corners_given, parameters):
+def gather(macro_folder, core_folder, corners_folder, corners_given, parameters, timing_folder=DEFAULT_TIMING,
+           timing_given=False):
     macro = signoff_run(macro_folder, "MACRO", MACRO_CONFIG)
     core = signoff_run(core_folder, "CORE", CORE_CONFIG)
     values = read_values(macro.folder / "spec" / "values.csv")
@@ -899,12 +955,15 @@ def gather(macro_folder, core_folder, corners_folder, corners_given, parameters)
         skew, skew_label = read_skew_points(parameters)
         skew.sort(key=lambda curve: locked.index(curve.corner) if curve.corner in locked else len(locked))
     goals, goal_others = goal_lines(macro, macro_config, not_built)
+    timing = None
+    if timing_given or Path(timing_folder).is_dir():
+        timing = timing_run(timing_folder, locked)
     return Inputs(macro=macro, core=core, macro_config=macro_config, core_config=core_config, values=values,
                   core_values=core_values, lines=lines, others=others, core_lines=core_lines, core_others=core_others,
                   not_built=not_built, goals=goals, goal_others=goal_others,
                   zero={"skewed": skewed, "balanced": balanced}, aged={"skewed": aged_skewed, "balanced": aged_balanced},
                   offset_views=offset_views, reads=reads, wake=wake, corners=points, corners_label=corners_label, corners_view=corners_view,
-                  skew=skew, skew_label=skew_label, parameters=Path(parameters))
+                  skew=skew, skew_label=skew_label, parameters=Path(parameters), timing=timing)
 
 
 def images(inputs):
@@ -967,15 +1026,57 @@ def document(inputs):
             f"| Clock period | {period:g} ns ({1000 / period:g} MHz) |",
             f"| Access time, CLK to Q | {typical_access:.4g} ns at tt, {access:.4g} ns at {access_corner} (limit "
             f"{config.rows['access_time'].high:g} ns) |",
-            f"| Read power at {1000 / period:g} MHz | {power:.4g} mW at tt |",
-            f"| Setup of EN, WE, A, D and PD before CLK | {period - delay:g} ns, as the benches apply it |",
-            f"| Hold of EN, WE, A, D and PD after CLK | {delay:g} ns, as the benches apply it |",
-            "",
-            f"The pattern and powerdown benches change the inputs {delay:g} ns after a rising edge of CLK, so they "
-            f"are stable for {period - delay:g} ns before the next one. Holds shorter than {delay:g} ns and setups "
-            f"shorter than {period - delay:g} ns are not characterised, and a design that uses the macro must meet "
-            "both figures.",
-            "",
+            f"| Read power at {1000 / period:g} MHz | {power:.4g} mW at tt |"]
+    timing = inputs.timing
+    if timing:
+        setup, setup_input, setup_corner = timing.worst("setup")
+        hold, hold_input, hold_corner = timing.worst("hold")
+        out += [f"| Setup of EN, WE, A, D and PD before CLK | {setup:.3f} ns at worst ({setup_input}, {setup_corner}) |",
+                f"| Hold of EN, WE, A, D and PD after CLK | {hold:.3f} ns at worst ({hold_input}, {hold_corner}) |",
+                "",
+                "The setup and hold are measured on the whole macro and given per input and corner under Input "
+                "timing below."]
+    else:
+        out += [f"| Setup of EN, WE, A, D and PD before CLK | {period - delay:g} ns, as the benches apply it |",
+                f"| Hold of EN, WE, A, D and PD after CLK | {delay:g} ns, as the benches apply it |",
+                "",
+                f"The pattern and powerdown benches change the inputs {delay:g} ns after a rising edge of CLK, so "
+                f"they are stable for {period - delay:g} ns before the next one. No make timing run was given, so "
+                f"holds shorter than {delay:g} ns and setups shorter than {period - delay:g} ns are not "
+                "characterised here, and a design that uses the macro must meet both figures."]
+    out += [""]
+    if timing:
+        short = [corner for corner, figures, flop, _ in timing.columns if flop <= figures["hold_largest_ns"]]
+        out += ["## Input timing",
+                "",
+                f"Setup and hold of each input from {timing.label} (`make timing`, the whole macro with its "
+                "extracted column pairs). Each search moves the change of one input against one edge of CLK in "
+                f"steps of {setup_hold.RESOLUTION_NS * 1000:g} ps, in writes, reads, idle cycles and the power-down "
+                "entry and exit, until a word is written or read wrong, an idle cycle changes Q, or READY moves "
+                "at the wrong edge. Both are taken at the pins at half VDD. A setup is how long before the edge "
+                "the new value must arrive, so a negative setup means that it may still arrive that long after "
+                "the edge. A hold is how long after the edge the old value must stay. Each figure is the worst "
+                "of the input's searches (D has a search of each bit, eight of setup and eight of hold).",
+                ""]
+        out += timing.lines
+        out += ["",
+                "A register that drives an input from the same clock changes it one clock-to-Q after the edge. "
+                "The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the "
+                "macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold "
+                f"against the smallest clock-to-Q in the kit's Liberty tables of {liberty.FLOP}, which is at the "
+                "sharpest clock and the lightest load of its tables.",
+                ""]
+        out += margin_lines(timing)
+        out += [""]
+        if short:
+            out += [f"At {' and '.join(short)} the hold is longer than the kit's fastest flop can guarantee, so a "
+                    "register wired straight to the macro's inputs breaks it. The integration must add delay "
+                    "(hold buffers) on those inputs until the margin is positive with the clock skew of the "
+                    "layout. The design notes propose moving that delay into the macro.",
+                    ""]
+        else:
+            out += ["The kit's fastest flop leaves a positive margin at every corner of the run.", ""]
+    out += [
             "## Power-down and wake-up",
             "",
             "PD is sampled at rising edges of CLK. The first edge that samples PD high still performs the access "
@@ -1123,12 +1224,14 @@ def main(argv):
     parser.add_argument("--macro", type=Path, default=DEFAULT_MACRO, help="run folder of signoff run signoff/sram16x16.toml")
     parser.add_argument("--core", type=Path, default=DEFAULT_CORE, help="run folder of signoff run signoff/core.toml")
     parser.add_argument("--corners", type=Path, help=f"run folder of make corners (default {shown(DEFAULT_CORNERS)} if it exists)")
+    parser.add_argument("--timing", type=Path, help=f"run folder of make timing (default {shown(DEFAULT_TIMING)} if it exists)")
     parser.add_argument("--parameters", type=Path, default=DEFAULT_PARAMETERS, help="the model's parameter file")
     parser.add_argument("--out", type=Path, default=DOCUMENT)
     parser.add_argument("--images", type=Path, default=IMAGES)
     args = parser.parse_args(argv[1:])
     try:
-        inputs = gather(args.macro, args.core, args.corners or DEFAULT_CORNERS, args.corners is not None, args.parameters)
+        inputs = gather(args.macro, args.core, args.corners or DEFAULT_CORNERS, args.corners is not None, args.parameters,
+                        args.timing or DEFAULT_TIMING, args.timing is not None)
         made = images(inputs)
         text = document(inputs)
     except (DatasheetError, sweep.CornersError, OSError) as error:
@@ -1144,6 +1247,8 @@ def main(argv):
         print(f"wrote {shown(args.images / name)}")
     if not inputs.skew:
         print(f"no {shown(args.parameters)}: the datasheet has no offset against skew ratio plot")
+    if not inputs.timing:
+        print("no make timing run: the datasheet gives setup and hold as the benches apply them")
     if not inputs.corners_label:
         print(f"no make corners run: the corners plot holds the {len(inputs.macro_config.corners)} corners of the macro run only")
     return 0

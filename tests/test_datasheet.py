@@ -8,6 +8,9 @@ import struct
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
+
+from test_setup_hold import synthetic_log
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -176,6 +179,51 @@ class Crossings(Folder):
         self.place("ss_low_hot", 2.372, 1.758, status=3)
         with self.assertRaisesRegex(datasheet.DatasheetError, "ss_low_hot: signoff sim ended with exit status 3"):
             datasheet.crossing_points(self.folder, ["tt"])
+
+
+class InputTiming(Folder):
+    THRESHOLDS = {("A", "setup"): 40, ("A", "hold"): 30, ("D", "setup"): 12, ("D", "hold"): 33,
+                  ("EN", "setup"): 21, ("EN", "hold"): 31, ("WE", "setup"): 25, ("WE", "hold"): 35,
+                  ("PD", "setup"): 18, ("PD", "hold"): 29}
+    FLOPS = {"ss_cold": 0.54, "tt": 0.27, "ff_hot": 0.17}
+
+    def place(self, corner, thresholds, cpu=True):
+        folder = self.folder / corner / "spec" / "timing" / corner
+        folder.mkdir(parents=True)
+        (folder / "steps.log").write_text(synthetic_log(thresholds, corner))
+        if cpu:
+            (folder / "cpu_seconds.txt").write_text("600.0\n")
+
+    def flop(self, corner):
+        return self.FLOPS[corner], f"{corner}.lib"
+
+    def test_table_worst_and_margins_in_corner_order(self):
+        slow = {**self.THRESHOLDS, ("WE", "hold"): 50}
+        self.place("tt", self.THRESHOLDS)
+        self.place("ss_cold", slow)
+        self.place("ff_hot", self.THRESHOLDS)
+        with mock.patch.object(datasheet.liberty, "flop_clock_to_q", self.flop):
+            timing = datasheet.timing_run(self.folder, ["tt", "ss_cold", "ff_hot"])
+        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot |")
+        self.assertFalse(any("CPU minutes" in line for line in timing.lines))
+        low = datasheet.setup_hold.LOW_NS
+        hold = low["WE", "hold"] + 50 * 0.02 + 0.03
+        value, name, corner = timing.worst("hold")
+        self.assertAlmostEqual(value, hold, places=6)
+        self.assertEqual((name, corner), ("WE", "ss_cold"))
+        tt_hold = low["WE", "hold"] + 35 * 0.02 + 0.03
+        margins = datasheet.margin_lines(timing)
+        self.assertIn(f"| tt | {tt_hold:.3f} | 0.270 | {0.27 - tt_hold:.3f} | tt.lib |", margins)
+        self.assertIn(f"| ss_cold | {hold:.3f} | 0.540 | {0.54 - hold:.3f} | ss_cold.lib |", margins)
+
+    def test_a_corner_without_its_cpu_record_fails(self):
+        self.place("tt", self.THRESHOLDS, cpu=False)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "timing run: .*cpu_seconds.txt"):
+            datasheet.timing_run(self.folder, ["tt"])
+
+    def test_empty_folder_fails(self):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "holds no CORNER/spec/timing/CORNER/steps.log"):
+            datasheet.timing_run(self.folder, ["tt"])
 
 
 class CommandLine(Folder):

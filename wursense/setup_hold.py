@@ -756,6 +756,15 @@ def search_all(env):
 ROWS = [(f"{name.lower()}_{kind}_ns", f"{name} {kind}, ns") for name in INPUTS for kind in ("setup", "hold")]
 
 
+def corner_run(folder):
+    """The corner of one run folder and its figures, with the run's CPU minutes."""
+    folder = Path(folder)
+    corner, _, results = check_log((folder / STEP_LOG).read_text())
+    found = figures(results)
+    found["cpu_minutes"] = float((folder / "cpu_seconds.txt").read_text()) / 60
+    return corner, found
+
+
 def table(folders):
     """A markdown table of the inputs' setup and hold and the CPU minutes at each corner, and the runs
     that failed."""
@@ -763,10 +772,7 @@ def table(folders):
     for folder in folders:
         folder = Path(folder)
         try:
-            corner, _, results = check_log((folder / STEP_LOG).read_text())
-            found = figures(results)
-            found["cpu_minutes"] = float((folder / "cpu_seconds.txt").read_text()) / 60
-            columns.append((corner, found))
+            columns.append(corner_run(folder))
         except (SetupHoldError, OSError, ValueError) as error:
             failures.append(f"{folder}: {error}")
             columns.append((folder.name, None))

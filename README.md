@@ -145,7 +145,8 @@ so lowers n Cd/CL; the rows it serves still hold with margin, so it was not retu
 was made to add no offset of its own (an earlier drawing gave the balanced amplifier -1.6 to
 -2.0 mV) is in the design notes, with what is left: with the mismatch off, amplifier 0 of the
 balanced cell reads +0.39 mV at tt and amplifier 1 -0.08 mV, against -0.08 mV on the schematic.
-The benches measure amplifier 0 only.
+The offset, balanced and aged benches measure both amplifiers of the column pair in the same
+transients; amplifier 1 has rows of its own beside the locked rows of amplifier 0.
 
 ### The model
 
@@ -176,14 +177,16 @@ written by `make model-parameters` from one run of the bench at the five corners
   the bench's 20 kohm bitline source), the output noise on the two latch nodes integrated from 1 kHz
   to 100 GHz and divided by the gain from BL. It is close to sqrt(2kT/C) of the nodes and is added
   to the spread in quadrature.
-- Split: the bitline falls at I_cell/C_BL (the bitcell's read current at the corner, and the
-  bitline's capacitance with its 16 cells, wire and column pair); the low latch node follows it
-  through the pass gate's time constant, and is cut off when it comes within |Vtp| of the rising
-  SAISO, or at latest when SAE starts. The split is the smaller of the bitline's at SAE and the
-  latch node's.
-- Read failure: per read and column, r Q((split - mu)/sigma) + (1 - r) Q((split + mu)/sigma),
-  printed as a base-10 logarithm from an asymptotic tail beyond 8 sigma, never as 0; per read of
-  the macro, 16 times that while it is small.
+- Split: the model bench simulates a read of row 0 from the clock as the macro wires it and
+  takes the row's wordline against time, SAISO's and SAE's crossings, and the cell's read current
+  against its wordline (a DC sweep of the bitcell). The bitline falls at I_cell(V_WL(t))/C_BL, and
+  the low latch node follows it through the pmos pass gate, triode while the drop across it is below
+  its overdrive and saturated beyond, while SAISO ramps up and closes it. The split is the smaller
+  of the bitline's at SAE and the latch nodes', the latter less the share that the high node follows.
+- Read failure: per read and column, r Q((split - mu)/sigma) + (1 - r) Q((split + mu)/sigma); per
+  read of the macro, 1 - (1 - p)^16. The Gaussian tail is taken to 8 sigma of margin and no
+  further: where the smaller margin passes 8 sigma the figure is printed as a bound, below Q(8) =
+  6.2e-16 per read and column, with its margin in sigma.
 
 
 From the CI run (model figures from its model bench, transistor figures from its offset, aged and
@@ -281,7 +284,8 @@ Other targets:
 | `make layout-png` | the pictures in doc/img |
 | `make views` | rebuilds the generated netlists and stimulus into build/views (`make update-views` copies them into place) |
 | `make model-parameters` | the model bench at the five corners; writes characterise/model_parameters.toml, which wursense.model reads |
-| `make datasheet` | doc/datasheet.md and its plots from the runs that `make test` leaves (MACRO=, CORE= and CORNERS= name other run folders) |
+| `make timing` | setup and hold of A, D, EN, WE and PD on the whole macro at ss_cold, tt and ff_hot, by bisection in 20 ps codes; one table |
+| `make datasheet` | doc/datasheet.md and its plots from the runs that `make test` leaves (MACRO=, CORE=, CORNERS= and TIMING= name other run folders) |
 
 The project needs these tools, all present on the machine: signoff (the project's sign-off
 command), ngspice, KLayout with its Python module (in $PYTHON_EXE), Magic, netgen, Yosys with
@@ -297,8 +301,8 @@ matplotlib for the datasheet. Only a run of signoff whose last line is SIGNOFF P
 | layout/ | the klayout.db script that draws the column pair core, and the script of its pictures |
 | rtl/, tb/, flow/ | the sequencer, its self-checking bench and its stock-flow script |
 | benches/ | the pattern and powerdown decks, their shared drivers, loads and probes, the generated stimulus, and the drawn core's read deck |
-| characterise/ | configurations run by hand (the crossings, the kit's mismatch draw per device size, the latch sensitivity) and the model's generated parameter file |
-| wursense/ | offset extraction and aging (offset, netlist), the model and its bench (model, model_bench), the area estimate, the bench schedules and stimulus, the waveform measurements, the corners and mismatch tables, the draw and sensitivity benches |
+| characterise/ | configurations run by hand (the crossings, the kit's mismatch draw per device size, the latch sensitivity, the setup and hold search) and the model's generated parameter file |
+| wursense/ | offset extraction and aging (offset, netlist), the model and its bench (model, model_bench), the area estimate, the bench schedules and stimulus, the waveform measurements, the corners and mismatch tables, the draw and sensitivity benches, the setup and hold search (setup_hold) and the kit flop's clock-to-Q (liberty) |
 | scripts/ | generators of views, the CPU report, the nominal-offset rerun and the datasheet |
 | tests/ | unit tests; tests/cases holds their inputs and tests/faults the planted faults |
 | signoff/ | the macro's and the drawn core's configurations, the locked limits and the pending list |
