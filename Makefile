@@ -125,16 +125,19 @@ datasheet:
 clean:
 	rm -rf build
 
-# setup and hold of every input at ss_cold, tt and ff_hot, JOBS corners at once, then one table; outside
-# CI, each corner one ngspice session of eight runs of the whole macro
-TIMING_CORNERS := ss_cold tt ff_hot
+# setup and hold of every input, and the clock-to-Q of the kit flop that drives them, at the three
+# locked corners and the kit cells' fastest and slowest crossings, JOBS corners at once, then one table;
+# outside CI, each corner one ngspice session of eight runs of the whole macro
+TIMING_CORNERS := ss_cold tt ff_hot ff_high_cold ss_low_hot
 
 timing: views layout
-	@rm -rf $(OUT)/timing && mkdir -p $(OUT)/timing
+	@rm -rf $(OUT)/timing && mkdir -p $(OUT)/timing/flop
 	@$(MAKE) --no-print-directory -j $(JOBS) $(addprefix timing-,$(TIMING_CORNERS))
 	@$(PYTHON) -m wursense.setup_hold table $(foreach corner,$(TIMING_CORNERS),$(OUT)/timing/$(corner)/spec/timing/$(corner))
 
 timing-%:
 	@echo "timing at $*"
+	@signoff sim characterise/timing.toml flop --corner $* -j 1 --out $(OUT)/timing/flop/$* > $(OUT)/timing/flop/$*.log 2>&1 \
+	  || echo "signoff sim of the flop failed at $*, see $(OUT)/timing/flop/$*.log"
 	@signoff sim characterise/timing.toml timing --corner $* -j 1 --out $(OUT)/timing/$* > $(OUT)/timing/$*.log 2>&1 \
 	  || echo "signoff sim failed at $*, see $(OUT)/timing/$*.log"

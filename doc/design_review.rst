@@ -478,3 +478,74 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
        The failure rate is a number only up to 8 sigma of margin and a bound beyond.
      - goals model_split_match_CORNER (within 25%); rows model_margin_sigma_CORNER and
        model_failure_bound_CORNER; tests/test_model.py
+
+Review of the proposed hold fix
+-------------------------------
+
+The fix proposed in the design notes ("Hold longer than a fast register's clock-to-Q") puts one
+sky130_fd_sc_hd__dlygate4sd3_1 in front of each of the 22 latched inputs and of PD. Before it is
+built, a reader given only the specification and the changed plan worked cases through it, from the
+kit's Liberty files and four single-cell ngspice decks (the delay cell at ff and 1.98 V at -40 and
+125 C and at ss_cold, and the flop at ff and 1.98 V at -40 C). The macro itself was not simulated
+for this review. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The plan took the macro's hold from ngspice and the delay cell's delay and the flop's
+       clock-to-Q from the Liberty. The kit's cell netlists carry no wiring, and on them the delay
+       cell gives 0.27 ns at ff_hot where the Liberty gives 0.38 ns, and the flop 0.10 to 0.11 ns
+       where it gives 0.18 ns. On one basis the margin left at ff_hot is about 0.07 ns, under half
+       a step of the 160 ps search that the hold came from.
+     - serious
+     - make timing now runs the flop bench (the kit flop on the same cell netlists, clocked through
+       the benches' clock buffer and loaded by one input latch) at every corner of the run, and the
+       datasheet takes the margin on the simulated figures alone, with the Liberty's beside them.
+       The delay is sized on those figures before the fix is built, with a second cell or an
+       earlier latch close (H6) if one leaves under about 0.1 ns.
+     - flop bench in make timing; the datasheet's Input timing; tests/test_datasheet.py
+   * - H2
+     - The kit's cells and the flop are fastest at ff, 1.98 V and -40 C, about 20 ps of hold margin
+       below ff_hot, and the delay cell slows at ss and 125 C while the clock buffer speeds up, so
+       the setup is longest there. make timing ran neither corner.
+     - moderate
+     - make timing runs ff_high_cold (ff, 1.98 V, -40 C) and ss_low_hot (ss, 1.62 V, 125 C)
+       besides ss_cold, tt and ff_hot, and the datasheet gives the worst of the five.
+     - make timing; characterise/timing.toml
+   * - H3
+     - With the delay, an address at its setup limit reaches the decoder after the edge, and a
+       rising bit about 0.2 ns after a falling one, so a write can pass through another word's
+       decode. The setup searches read back only the word that the moved bit selects or leaves.
+     - moderate
+     - Pending with the fix. Before it is built, the setup searches of A must read back every word
+       after each write, and fail on any unselected wordline above 0.3 V.
+     - pending (issue of the hold fix)
+   * - H4
+     - A delayed PD starts the header about 1 ns later at ss_cold, so the periphery has about
+       6.9 ns, not 8 ns, after a release 2 ns after an edge, and the release to READY grows by the
+       same.
+     - moderate
+     - Pending with the fix. The proposal keeps HDR_OFF on the undelayed PD and delays only the
+       sequencer's sampling of it; the wake rows are rerun at ss_cold and ss_low_hot.
+     - pending (issue of the hold fix)
+   * - H5
+     - The 22 delay cells switch on VDDP with the inputs, about 0.03 pJ an edge, up to about 60 uW
+       when every input toggles every cycle, 5% of the read power limit.
+     - minor
+     - None needed while the read power keeps that margin (0.84 mW at tt in the CI run of 7b4b36e).
+     - read_power row
+   * - H6
+     - The plan rejected an earlier latch close partly because the latches would close on edges
+       that CLKP suppresses in wake-up, which does no harm, because nothing uses their outputs
+       before READY.
+     - minor
+     - That reason is dropped. The earlier close stays rejected as the only fix (it saves 0.10 to
+       0.15 ns at ff_hot), and is kept as an addition to the delay if H1 leaves too little.
+     - design notes

@@ -30,6 +30,7 @@ COMMAND = "make datasheet"
 MACRO_CONFIG = "signoff/sram16x16.toml"
 CORE_CONFIG = "signoff/core.toml"
 CROSSINGS_CONFIG = "characterise/crossings.toml"
+TIMING_CONFIG = "characterise/timing.toml"
 DEFAULT_MACRO = ROOT / "build" / "signoff" / "sram16x16"
 DEFAULT_CORE = ROOT / "build" / "signoff" / "core"
 DEFAULT_CORNERS = ROOT / "build" / "make" / "corners"
@@ -793,10 +794,26 @@ def crossing_points(folder, locked):
     return points, label, ", ".join(sorted(views))
 
 
+CLOCK_TO_Q = re.compile(r"^clock_to_q_ns = (\S+)$", re.MULTILINE)
+
+
+def simulated_clock_to_q(folder, corner):
+    """The flop bench's clock-to-Q at a corner of a make timing run, in ns."""
+    path = Path(folder) / "flop" / corner / "spec" / "flop" / corner / "run.log"
+    try:
+        found = CLOCK_TO_Q.findall(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"timing run, {corner}: cannot read the flop bench's {path}: {error.strerror}") from None
+    value = finite(found[0]) if len(found) == 1 else None
+    if value is None or value <= 0:
+        raise DatasheetError(f"timing run, {corner}: {path} holds no single positive clock_to_q_ns")
+    return value
+
+
 @dataclass
 class Timing:
     """The setup and hold table of a make timing run, and each corner's largest hold beside the
-    clock-to-Q of the kit's flop."""
+    clock-to-Q of the kit's flop, simulated on the same cell netlists and from its Liberty."""
     label: str
     lines: list
     columns: list
@@ -823,10 +840,10 @@ def timing_run(folder, locked):
     for path in found:
         try:
             corner, figures = setup_hold.corner_run(path)
-            flop, library = liberty.flop_clock_to_q(corner)
+            printed = liberty.flop_clock_to_q(corner) if corner in liberty.CORNER_LIBERTY else None
         except (setup_hold.SetupHoldError, liberty.LibertyError, ValueError) as error:
             raise DatasheetError(f"timing run, {path}: {error}") from None
-        columns.append((corner, figures, flop, library))
+        columns.append((corner, figures, simulated_clock_to_q(folder, corner), printed))
     stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in found)
     when = datetime.fromtimestamp(stamp, timezone.utc)
     commit = git(folder, "describe", "--always", "--dirty")
@@ -839,10 +856,12 @@ def timing_run(folder, locked):
 
 
 def margin_lines(timing):
-    out = [f"| Corner | Largest hold, ns | {liberty.FLOP} clock-to-Q, ns | Margin, ns | Liberty |",
+    out = ["| Corner | Largest hold, ns | Flop clock-to-Q, ns | Margin, ns | Liberty clock-to-Q, ns |",
            "|---" * 5 + "|"]
-    out += [f"| {corner} | {figures['hold_largest_ns']:.3f} | {flop:.3f} | {flop - figures['hold_largest_ns']:.3f} "
-            f"| {library} |" for corner, figures, flop, library in timing.columns]
+    for corner, figures, flop, printed in timing.columns:
+        hold = figures["hold_largest_ns"]
+        library = f"{printed[0]:.3f} ({printed[1]})" if printed else "no Liberty taken"
+        out.append(f"| {corner} | {hold:.3f} | {flop:.3f} | {flop - hold:.3f} | {library} |")
     return out
 
 
@@ -1058,13 +1077,29 @@ def document(inputs):
                 "the edge. A hold is how long after the edge the old value must stay. Each figure is the worst "
                 "of the input's searches (D has a search of each bit, eight of setup and eight of hold).",
                 ""]
+        extra = [corner for corner, _, _, _ in timing.columns if corner not in locked]
+        if extra:
+            corners = read_config(ROOT, TIMING_CONFIG).corners
+            unknown = [corner for corner in extra if corner not in corners]
+            if unknown:
+                raise DatasheetError(f"the timing run's corner {unknown[0]} is not in {TIMING_CONFIG}")
+            named = [f"{corner} ({corners[corner]['process']}, {corners[corner]['vdd']:g} V, "
+                     f"{corners[corner]['temp']:g} C)" for corner in extra]
+            out += [f"Besides the locked corners the run takes {' and '.join(named)}, where the kit's cells are "
+                    "fastest against a register's clock-to-Q and where its delay cells are slowest against its "
+                    "clock buffers.",
+                    ""]
         out += timing.lines
         out += ["",
                 "A register that drives an input from the same clock changes it one clock-to-Q after the edge. "
                 "The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the "
                 "macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold "
-                f"against the smallest clock-to-Q in the kit's Liberty tables of {liberty.FLOP}, which is at the "
-                "sharpest clock and the lightest load of its tables.",
+                f"against the clock-to-Q of the kit's {liberty.FLOP}, simulated in the same run on the same "
+                "cell netlists as the macro's, clocked through the benches' clock buffer and loaded by one "
+                "input latch (the flop bench). The kit's cell netlists carry no wiring, so both the hold and "
+                "the simulated clock-to-Q are shorter than the Liberty's, and the margin is taken on the "
+                "simulated figures alone. The Liberty's smallest clock-to-Q, at the sharpest clock and the "
+                "lightest load of its tables, is given beside them.",
                 ""]
         out += margin_lines(timing)
         out += [""]

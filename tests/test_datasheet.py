@@ -186,13 +186,19 @@ class InputTiming(Folder):
                   ("EN", "setup"): 21, ("EN", "hold"): 31, ("WE", "setup"): 25, ("WE", "hold"): 35,
                   ("PD", "setup"): 18, ("PD", "hold"): 29}
     FLOPS = {"ss_cold": 0.54, "tt": 0.27, "ff_hot": 0.17}
+    SIMULATED = {"ss_cold": 0.41, "tt": 0.2, "ff_hot": 0.12, "ff_high_cold": 0.11}
 
-    def place(self, corner, thresholds, cpu=True):
+    def place(self, corner, thresholds, cpu=True, flop=True):
         folder = self.folder / corner / "spec" / "timing" / corner
         folder.mkdir(parents=True)
         (folder / "steps.log").write_text(synthetic_log(thresholds, corner))
         if cpu:
             (folder / "cpu_seconds.txt").write_text("600.0\n")
+        if flop:
+            log = self.folder / "flop" / corner / "spec" / "flop" / corner
+            log.mkdir(parents=True)
+            (log / "run.log").write_text(f"Circuit: * clock-to-Q\nclock_to_q_rise_ns = 0.3\n"
+                                         f"clock_to_q_ns = {self.SIMULATED[corner]}\n")
 
     def flop(self, corner):
         return self.FLOPS[corner], f"{corner}.lib"
@@ -201,10 +207,11 @@ class InputTiming(Folder):
         slow = {**self.THRESHOLDS, ("WE", "hold"): 50}
         self.place("tt", self.THRESHOLDS)
         self.place("ss_cold", slow)
+        self.place("ff_high_cold", self.THRESHOLDS)
         self.place("ff_hot", self.THRESHOLDS)
         with mock.patch.object(datasheet.liberty, "flop_clock_to_q", self.flop):
             timing = datasheet.timing_run(self.folder, ["tt", "ss_cold", "ff_hot"])
-        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot |")
+        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot | ff_high_cold |")
         self.assertFalse(any("CPU minutes" in line for line in timing.lines))
         low = datasheet.setup_hold.LOW_NS
         hold = low["WE", "hold"] + 50 * 0.02 + 0.03
@@ -213,8 +220,15 @@ class InputTiming(Folder):
         self.assertEqual((name, corner), ("WE", "ss_cold"))
         tt_hold = low["WE", "hold"] + 35 * 0.02 + 0.03
         margins = datasheet.margin_lines(timing)
-        self.assertIn(f"| tt | {tt_hold:.3f} | 0.270 | {0.27 - tt_hold:.3f} | tt.lib |", margins)
-        self.assertIn(f"| ss_cold | {hold:.3f} | 0.540 | {0.54 - hold:.3f} | ss_cold.lib |", margins)
+        self.assertIn(f"| tt | {tt_hold:.3f} | 0.200 | {0.2 - tt_hold:.3f} | 0.270 (tt.lib) |", margins)
+        self.assertIn(f"| ss_cold | {hold:.3f} | 0.410 | {0.41 - hold:.3f} | 0.540 (ss_cold.lib) |", margins)
+        self.assertIn(f"| ff_high_cold | {tt_hold:.3f} | 0.110 | {0.11 - tt_hold:.3f} | no Liberty taken |", margins)
+
+    def test_a_corner_without_its_flop_run_fails(self):
+        self.place("tt", self.THRESHOLDS, flop=False)
+        with mock.patch.object(datasheet.liberty, "flop_clock_to_q", self.flop), \
+                self.assertRaisesRegex(datasheet.DatasheetError, "tt: cannot read the flop bench's"):
+            datasheet.timing_run(self.folder, ["tt"])
 
     def test_a_corner_without_its_cpu_record_fails(self):
         self.place("tt", self.THRESHOLDS, cpu=False)

@@ -284,7 +284,7 @@ Other targets:
 | `make layout-png` | the pictures in doc/img |
 | `make views` | rebuilds the generated netlists and stimulus into build/views (`make update-views` copies them into place) |
 | `make model-parameters` | the model bench at the five corners; writes characterise/model_parameters.toml, which wursense.model reads |
-| `make timing` | setup and hold of A, D, EN, WE and PD on the whole macro at ss_cold, tt and ff_hot, by bisection in 20 ps codes; one table |
+| `make timing` | setup and hold of A, D, EN, WE and PD on the whole macro, by bisection in 20 ps codes, and the clock-to-Q of the kit flop that drives them, at ss_cold, tt, ff_hot, ff_high_cold and ss_low_hot; one table |
 | `make datasheet` | doc/datasheet.md and its plots from the runs that `make test` leaves (MACRO=, CORE=, CORNERS= and TIMING= name other run folders) |
 
 The project needs these tools, all present on the machine: signoff (the project's sign-off
