@@ -83,14 +83,16 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def name_run(folder, stamp):
-    """The commit of the work tree that holds the folder, unless the tree has moved on since the run."""
-    when = datetime.fromtimestamp(stamp.stat().st_mtime, timezone.utc)
+def name_run(folder, stamp, what="run"):
+    """The commit of the work tree that holds the folder, unless the tree has moved on since the run,
+    whose time is the stamp's (a file, or seconds)."""
+    seconds = stamp if isinstance(stamp, (int, float)) else stamp.stat().st_mtime
+    when = datetime.fromtimestamp(seconds, timezone.utc)
     commit = git(folder, "describe", "--always", "--dirty")
     committed = git(folder, "log", "-1", "--format=%ct")
-    if commit and committed.isdigit() and int(committed) <= when.timestamp():
-        return f"the run of commit {commit} on {when:%Y-%m-%d}"
-    return f"the run in {shown(folder)} of {when:%Y-%m-%d}"
+    if commit and committed.isdigit() and int(committed) <= seconds:
+        return f"the {what} of commit {commit} on {when:%Y-%m-%d}"
+    return f"the {what} in {shown(folder)} of {when:%Y-%m-%d}"
 
 
 def signoff_run(folder, what, config):
@@ -784,14 +786,7 @@ def crossing_points(folder, locked):
     if not points:
         raise DatasheetError(f"{folder} holds no corner beyond {', '.join(locked)}")
     stamp = max(path.stat().st_mtime for path in folder.rglob("values.csv"))
-    when = datetime.fromtimestamp(stamp, timezone.utc)
-    commit = git(folder, "describe", "--always", "--dirty")
-    committed = git(folder, "log", "-1", "--format=%ct")
-    if commit and committed.isdigit() and int(committed) <= stamp:
-        label = f"the make corners run of commit {commit} on {when:%Y-%m-%d}"
-    else:
-        label = f"the make corners run in {shown(folder)} of {when:%Y-%m-%d}"
-    return points, label, ", ".join(sorted(views))
+    return points, name_run(folder, stamp, "make corners run"), ", ".join(sorted(views))
 
 
 CLOCK_TO_Q = re.compile(r"^clock_to_q_ns = (\S+)$", re.MULTILINE)
@@ -845,14 +840,7 @@ def timing_run(folder, locked):
             raise DatasheetError(f"timing run, {path}: {error}") from None
         columns.append((corner, figures, simulated_clock_to_q(folder, corner), printed))
     stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in found)
-    when = datetime.fromtimestamp(stamp, timezone.utc)
-    commit = git(folder, "describe", "--always", "--dirty")
-    committed = git(folder, "log", "-1", "--format=%ct")
-    if commit and committed.isdigit() and int(committed) <= stamp:
-        label = f"the make timing run of commit {commit} on {when:%Y-%m-%d}"
-    else:
-        label = f"the make timing run in {shown(folder)} of {when:%Y-%m-%d}"
-    return Timing(label, lines, columns)
+    return Timing(name_run(folder, stamp, "make timing run"), lines, columns)
 
 
 def margin_lines(timing):

@@ -210,30 +210,42 @@ split rows on the transistors are what the specification holds.
 
 ### make mc
 
-One run of `make mc JOBS=6` in a fresh clone of commit 58a5af7, whose drawing differs from the CI
-run's in the SAISO and SAE joins and the met1 straps of the source columns (design notes): 200
-fixed-seed samples of each amplifier at every corner, with the column pairs extracted.
+One run of `make mc JOBS=4` in a fresh clone of commit b753148, on 2026-12-24, whose circuits and
+drawing are those of the CI run: 200 fixed-seed samples of each amplifier of the skewed and the
+balanced column pair at every corner, both amplifiers of a pair in the same transients, with the
+column pairs extracted. The 2,000 runs took 144 CPU minutes.
 
-| Amplifier | Corner | Samples | Mean, mV | Sigma, mV | Sigma, 90% interval, mV | Spec, mV |
-|---|---|---|---|---|---|---|
-| skewed | tt | 200 | -20.00 | 2.72 | 2.51 to 2.97 | 36.6 |
-| skewed | ss_cold | 200 | -15.55 | 2.70 | 2.50 to 2.94 | 32.0 |
-| skewed | ff_hot | 200 | -22.53 | 2.74 | 2.53 to 2.99 | 39.3 |
-| skewed | fs_cold | 200 | -14.50 | 2.74 | 2.54 to 2.99 | 31.2 |
-| skewed | sf_hot | 200 | -24.86 | 2.71 | 2.50 to 2.95 | 41.4 |
-| balanced | tt | 200 | 0.16 | 2.64 | 2.44 to 2.88 | 16.3 |
-| balanced | ss_cold | 200 | 0.07 | 2.63 | 2.43 to 2.87 | 16.1 |
-| balanced | ff_hot | 200 | 0.33 | 2.61 | 2.42 to 2.85 | 16.3 |
-| balanced | fs_cold | 200 | 0.10 | 2.65 | 2.45 to 2.89 | 16.3 |
-| balanced | sf_hot | 200 | 0.26 | 2.61 | 2.41 to 2.84 | 16.2 |
+| Cell | Amplifier | Corner | Samples | Mean, mV | Sigma, mV | Sigma, 90% interval, mV | Spec, mV | Undecided |
+|---|---|---|---|---|---|---|---|---|
+| skewed | 0 | tt | 200 | -20.12 | 2.73 | 2.52 to 2.97 | 36.7 | 0 |
+| skewed | 0 | ss_cold | 200 | -15.68 | 2.70 | 2.50 to 2.95 | 32.2 | 0 |
+| skewed | 0 | ff_hot | 200 | -22.55 | 2.75 | 2.54 to 3.00 | 39.3 | 0 |
+| skewed | 0 | fs_cold | 200 | -14.57 | 2.75 | 2.54 to 2.99 | 31.3 | 0 |
+| skewed | 0 | sf_hot | 200 | -24.91 | 2.71 | 2.50 to 2.95 | 41.4 | 0 |
+| skewed | 1 | tt | 200 | -20.77 | 2.80 | 2.58 to 3.05 | 37.8 | 0 |
+| skewed | 1 | ss_cold | 200 | -16.10 | 2.82 | 2.60 to 3.07 | 33.3 | 0 |
+| skewed | 1 | ff_hot | 200 | -23.59 | 2.76 | 2.55 to 3.01 | 40.4 | 0 |
+| skewed | 1 | fs_cold | 200 | -15.04 | 2.86 | 2.64 to 3.11 | 32.5 | 0 |
+| skewed | 1 | sf_hot | 200 | -25.79 | 2.74 | 2.53 to 2.99 | 42.5 | 0 |
+| balanced | 0 | tt | 200 | 0.26 | 2.65 | 2.45 to 2.89 | 16.4 | 0 |
+| balanced | 0 | ss_cold | 200 | 0.13 | 2.63 | 2.43 to 2.87 | 16.2 | 0 |
+| balanced | 0 | ff_hot | 200 | 0.47 | 2.62 | 2.42 to 2.85 | 16.4 | 0 |
+| balanced | 0 | fs_cold | 200 | 0.18 | 2.66 | 2.46 to 2.91 | 16.4 | 0 |
+| balanced | 0 | sf_hot | 200 | 0.37 | 2.61 | 2.41 to 2.84 | 16.3 | 0 |
+| balanced | 1 | tt | 200 | 0.43 | 2.69 | 2.49 to 2.93 | 16.8 | 0 |
+| balanced | 1 | ss_cold | 200 | 0.49 | 2.70 | 2.50 to 2.95 | 17.0 | 0 |
+| balanced | 1 | ff_hot | 200 | 0.23 | 2.64 | 2.44 to 2.88 | 16.3 | 0 |
+| balanced | 1 | fs_cold | 200 | 0.47 | 2.76 | 2.55 to 3.01 | 17.3 | 0 |
+| balanced | 1 | sf_hot | 200 | 0.33 | 2.63 | 2.43 to 2.87 | 16.4 | 0 |
 
 Spec is abs(mean) + 6.1 sigma; the sigma interval is two-sided, from chi-square on 199 degrees of
-freedom. The CI run's 40-sample sigmas (2.37 to 2.43 mV) fall just below these intervals, so the CI
-figures read about 0.3 mV low in sigma and 2 mV low in spec; on 200 samples the worst spec is
-41.4 mV at sf_hot, inside the 60 mV stretch. The balanced amplifier's mean is within 0.33 mV of zero
-at every corner, where the previous drawing's was -1.6 to -2.0 mV. A run of `make mc JOBS=6` on the
-drawing of e9dfa1f stopped when one balanced sample at ss_cold hung at its trip point for 30 ns, so it
-left no table (design notes).
+freedom. Undecided counts the samples whose bisection ended at a step where the latch did not decide
+(design notes); there were none in this run. Amplifier 1, whose bitlines pass amplifier 0 stacked,
+sits 0.4 to 1.0 mV further from zero and up to 0.12 mV wider than amplifier 0, and its worst spec is
+42.5 mV at sf_hot, inside the 60 mV stretch. The balanced amplifiers' means are within 0.5 mV of zero
+at every corner. An earlier run on the drawing of e9dfa1f stopped when one balanced sample at ss_cold
+hung at its trip point for 30 ns, and one of this drawing before the run stopper was moved failed
+one sample at fs_cold that ended on the decision line (design notes).
 
 ### CPU
 
