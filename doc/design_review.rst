@@ -478,6 +478,17 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
        The failure rate is a number only up to 8 sigma of margin and a bound beyond.
      - goals model_split_match_CORNER (within 25%); rows model_margin_sigma_CORNER and
        model_failure_bound_CORNER; tests/test_model.py
+   * - S6
+     - At ss_cold the input latches close 0.64 ns after CLK at the pin, while the datasheet gave a
+       hold of 1 ns that was only what the benches apply, and no bench changed an input sooner. A
+       processor register on the same clock can change A, D, EN or WE well within 0.64 ns.
+     - moderate
+     - make timing bisects the change of each input against its edge in 20 ps codes on the whole
+       macro, and the flop bench gives the kit flop's clock-to-Q on the same netlists. The hold of
+       A, D, EN and WE (0.22 to 0.52 ns) is longer than that clock-to-Q at every corner, which the
+       datasheet states with the margin. The fix, a delay cell before each input latch, is proposed
+       in the design notes and reviewed below, and not built.
+     - make timing; tests/test_setup_hold.py; the datasheet's Input timing
 
 Review of the proposed hold fix
 -------------------------------
@@ -524,17 +535,18 @@ for this review. Its cases:
        rising bit about 0.2 ns after a falling one, so a write can pass through another word's
        decode. The setup searches read back only the word that the moved bit selects or leaves.
      - moderate
-     - Pending with the fix. Before it is built, the setup searches of A must read back every word
+     - Open with the fix. Before it is built, the setup searches of A must read back every word
        after each write, and fail on any unselected wordline above 0.3 V.
-     - pending (issue of the hold fix)
+     - not yet covered; listed as left in the design notes
    * - H4
      - A delayed PD starts the header about 1 ns later at ss_cold, so the periphery has about
        6.9 ns, not 8 ns, after a release 2 ns after an edge, and the release to READY grows by the
        same.
      - moderate
-     - Pending with the fix. The proposal keeps HDR_OFF on the undelayed PD and delays only the
-       sequencer's sampling of it; the wake rows are rerun at ss_cold and ss_low_hot.
-     - pending (issue of the hold fix)
+     - PD gets no delay. Its measured hold is under 0.03 ns at every corner, inside the flop's
+       clock-to-Q of 0.11 ns or more, so the proposal now leaves PD, the header and the wake-up as
+       they are.
+     - make timing (PD hold and flop clock-to-Q at every corner of the run)
    * - H5
      - The 22 delay cells switch on VDDP with the inputs, about 0.03 pJ an edge, up to about 60 uW
        when every input toggles every cycle, 5% of the read power limit.

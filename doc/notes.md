@@ -401,3 +401,46 @@ itself, so that amplifier sat on the line and its six logged digits put it below
 as decided and the log check as not, and the sample failed. The stopper now waits for 0.82 VDD, so
 the last amplifier to decide is 33 mV clear of the line at 1.62 V.
 
+
+## Setup and hold searches on a coarse step
+
+The first searches of make timing let the solver choose its step, and it stepped 50 to 65 ps where
+the input latches and the sequencer's flops close. With the step held to 10 ps there, the ends of
+the searches moved by more than a code of 20 ps. A source of breakpoints now holds the step to
+10 ps from 0.3 ns before to 0.8 ns after every edge that a search moves an input against, and every
+search's change of input falls inside that window.
+
+## Hold longer than a fast register's clock-to-Q
+
+The input latches close when CKL rises, which is CLK through the sequencer's clock gate (CLKP) and a
+clkbuf_8, so A, D, EN and WE must hold for that long after CLK. The make timing run of 11eca80
+(20 ps codes, the column pairs extracted) measured the largest hold of these inputs and the
+clock-to-Q of the kit's dfxtp_1 on the same cell netlists (the flop bench):
+
+| Corner | Largest hold, ns | Flop clock-to-Q, ns | Margin, ns |
+|---|---|---|---|
+| ss_cold | 0.522 | 0.270 | -0.252 |
+| tt | 0.272 | 0.159 | -0.113 |
+| ff_hot | 0.222 | 0.124 | -0.098 |
+| ss_low_hot | 0.437 | 0.254 | -0.183 |
+| ff_high_cold | HOLD_FHC | 0.111 | MARGIN_FHC |
+
+A register on the same clock wired straight to the macro's inputs therefore breaks the hold at every
+corner, by 0.1 to 0.25 ns. The datasheet says so, and an integration must add hold buffers on these
+inputs until the margin is positive with its clock skew. PD's hold is under 0.03 ns at every corner,
+well inside the flop's clock-to-Q, and needs nothing.
+
+The fix that we propose, not built yet, moves that delay into the macro: one
+sky130_fd_sc_hd__dlygate4sd3_1 on VDDP in front of the D pin of each of the 22 input latches. On the
+kit's cell netlists it delays an edge by 0.25 to 0.27 ns at ff and 1.98 V and by 0.67 to 0.71 ns at
+ss_cold (single-cell decks of the review below), so the hold falls to about -0.05 ns at ff_hot and
+-0.15 ns at ss_cold, and the margin against the flop becomes about 0.17 ns at ff_hot and 0.42 ns at
+ss_cold. The setup rises by the same delay, to about +0.3 ns at ss_cold against a 10 ns period. The
+access time from CLK is unchanged for inputs that meet the setup, because the latches are
+transparent while CLK is low and the delayed inputs reach the decoder through them before the edge.
+The cost is 22 cells (about 220 um2 by their Liberty area) and up to about 60 uW of read power when
+every input toggles. An earlier latch close (CKL from the CLK pin, bypassing the clock gate) was
+rejected as the only fix: it saves only the clock gate's 0.10 to 0.15 ns at ff_hot. The design
+review's section on the proposed hold fix lists what must come with it: the margin sized on the
+simulated figures (now in make timing), the corners ff_high_cold and ss_low_hot (now in make
+timing), and the setup searches of A reading back every word after a write, which they do not yet.
