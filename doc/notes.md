@@ -444,3 +444,16 @@ rejected as the only fix: it saves only the clock gate's 0.10 to 0.15 ns at ff_h
 review's section on the proposed hold fix lists what must come with it: the margin sized on the
 simulated figures (now in make timing), the corners ff_high_cold and ss_low_hot (now in make
 timing), and the setup searches of A reading back every word after a write, which they do not yet.
+
+## The last read on a longer step at ff and 1.62 V
+
+The make corners run of 11eca80 refused the last read of the pattern bench (edge 64) at ff_low_cold
+and ff_low_hot, and the last read of the powerdown bench (edge 47) at ff_low_cold: the solver
+crossed SAISO's half-VDD point in an 18 ps step, over the 15 ps that the measurement accepts. In the
+pattern run at ff_low_cold every earlier read took a median step of 9.4 ps from 0.3 to 1.2 ns
+after its edge, and the last one 16.8 ps. The last read of every bench passed at the ten
+other corners (8.8 ps at ff_high_cold), and the locked corners of CI include neither crossing. The
+two corners and 1.62 V at ff are what the failing runs share, and the last read differs from the
+others in that no input changes after it, so no breakpoint falls in its window. The cause is not
+found yet, and nothing was changed: the refusal is the measurement working as intended, and the
+two corners stay misses in the corners document until the step bound holds there.
