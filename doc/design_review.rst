@@ -485,7 +485,7 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
      - moderate
      - make timing bisects the change of each input against its edge in 20 ps codes on the whole
        macro, and the flop bench gives the kit flop's clock-to-Q on the same netlists. The hold of
-       A, D, EN and WE (0.22 to 0.52 ns) is longer than that clock-to-Q at every corner, which the
+       A, D, EN and WE (0.20 to 0.52 ns) is longer than that clock-to-Q at every corner, which the
        datasheet states with the margin. The fix, a delay cell before each input latch, is proposed
        in the design notes and reviewed below, and not built.
      - make timing; tests/test_setup_hold.py; the datasheet's Input timing

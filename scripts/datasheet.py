@@ -1092,7 +1092,9 @@ def document(inputs):
         out += margin_lines(timing)
         out += [""]
         if short:
-            out += [f"At {' and '.join(short)} the hold is longer than the kit's fastest flop can guarantee, so a "
+            where = ("At every corner of the run" if len(short) == len(timing.columns)
+                     else "At " + (short[0] if len(short) == 1 else ", ".join(short[:-1]) + " and " + short[-1]))
+            out += [f"{where} the hold is longer than the kit's fastest flop can guarantee, so a "
                     "register wired straight to the macro's inputs breaks it. The integration must add delay "
                     "(hold buffers) on those inputs until the margin is positive with the clock skew of the "
                     "layout. The design notes propose moving that delay into the macro.",

@@ -186,7 +186,7 @@ class InputTiming(Folder):
                   ("EN", "setup"): 21, ("EN", "hold"): 31, ("WE", "setup"): 25, ("WE", "hold"): 35,
                   ("PD", "setup"): 18, ("PD", "hold"): 29}
     FLOPS = {"ss_cold": 0.54, "tt": 0.27, "ff_hot": 0.17}
-    SIMULATED = {"ss_cold": 0.41, "tt": 0.2, "ff_hot": 0.12, "ff_high_cold": 0.11}
+    SIMULATED = {"ss_cold": 0.41, "tt": 0.2, "ff_hot": 0.12, "fs_cold": 0.11}
 
     def place(self, corner, thresholds, cpu=True, flop=True):
         folder = self.folder / corner / "spec" / "timing" / corner
@@ -207,11 +207,11 @@ class InputTiming(Folder):
         slow = {**self.THRESHOLDS, ("WE", "hold"): 50}
         self.place("tt", self.THRESHOLDS)
         self.place("ss_cold", slow)
-        self.place("ff_high_cold", self.THRESHOLDS)
+        self.place("fs_cold", self.THRESHOLDS)
         self.place("ff_hot", self.THRESHOLDS)
         with mock.patch.object(datasheet.liberty, "flop_clock_to_q", self.flop):
             timing = datasheet.timing_run(self.folder, ["tt", "ss_cold", "ff_hot"])
-        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot | ff_high_cold |")
+        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot | fs_cold |")
         self.assertFalse(any("CPU minutes" in line for line in timing.lines))
         low = datasheet.setup_hold.LOW_NS
         hold = low["WE", "hold"] + 50 * 0.02 + 0.03
@@ -222,7 +222,7 @@ class InputTiming(Folder):
         margins = datasheet.margin_lines(timing)
         self.assertIn(f"| tt | {tt_hold:.3f} | 0.200 | {0.2 - tt_hold:.3f} | 0.270 (tt.lib) |", margins)
         self.assertIn(f"| ss_cold | {hold:.3f} | 0.410 | {0.41 - hold:.3f} | 0.540 (ss_cold.lib) |", margins)
-        self.assertIn(f"| ff_high_cold | {tt_hold:.3f} | 0.110 | {0.11 - tt_hold:.3f} | no Liberty taken |", margins)
+        self.assertIn(f"| fs_cold | {tt_hold:.3f} | 0.110 | {0.11 - tt_hold:.3f} | no Liberty taken |", margins)
 
     def test_a_corner_without_its_flop_run_fails(self):
         self.place("tt", self.THRESHOLDS, flop=False)

@@ -8,7 +8,8 @@ LIBRARY = "sky130_fd_sc_hd"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
 # the kit's Liberty closest to each corner of the macro
-CORNER_LIBERTY = {"ss_cold": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff_hot": "ff_100C_1v95"}
+CORNER_LIBERTY = {"ss_cold": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff_hot": "ff_100C_1v95",
+                  "ff_high_cold": "ff_n40C_1v95", "ss_low_hot": "ss_100C_1v60"}
 
 NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
 

@@ -44,37 +44,42 @@ SystemVerilog, synthesised to kit cells with Yosys.
 
 ## Results
 
-Every figure below is from one CI run: `.ci/run` in a fresh clone of commit 7b4b36e, with an empty
+Every figure below is from one CI run: `.ci/run` in a fresh clone of commit a52d315, with an empty
 HOME and ../shared beside it, on 2026-12-24. `signoff run signoff/core.toml` and
 `signoff run signoff/sram16x16.toml` both end SIGNOFF PASS; signoff/pending holds only one row, a
-limit of the sign-off command itself. In the View column, "extracted" means that the run simulated both column pairs
-(precharge, write drivers and sense amplifiers) as Magic's capacitance-only extraction of their
-layout, with the mismatch draw on the extracted devices; the array, replica, decoder, wordline
-drivers, control, header, output latches and sequencer are schematics with estimated wire loads.
-signoff's own table calls these rows "on the schematic", because not every cell is drawn. Mismatch
-rows use 40 fixed-seed samples. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
-passives), ff_hot (ff, 1.98 V, 125 C, low passives), fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf,
-1.98 V, 125 C).
+limit of the sign-off command itself. In the View column, "extracted" means that the run simulated
+both column pairs (precharge, write drivers and sense amplifiers) as Magic's capacitance-only
+extraction of their layout, with the mismatch draw on the extracted devices; the array, replica,
+decoder, wordline drivers, control, header, output latches and sequencer are schematics with
+estimated wire loads. signoff's own table calls these rows "on the schematic", because not every
+cell is drawn. Mismatch rows use 40 fixed-seed samples. The corners are tt (1.80 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C, low passives), fs_cold (fs, 1.62 V,
+-40 C) and sf_hot (sf, 1.98 V, 125 C).
+
+Every read that the pattern and powerdown benches measure runs on a solver step held near 9 ps from
+CLK to Q, and the measurement refuses a read whose step across SAE's, SAISO's, the latch split's or
+Q's crossing exceeds 15 ps (design notes, "Split and access time judged on an unresolved read").
+The split is the smallest over the bench's 32 reads.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
 | function_typical, bits wrong | 0 | extracted | 0 | | | | |
 | function, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| access_time, ns | at most 4.0 | extracted | 1.577 | 2.505 | 1.148 | 1.938 | 1.398 |
-| access_time_typical, ns (stretch) | at most 2.5 | extracted | 1.577 | | | | |
-| read_power, mW | at most 1.2 | extracted | 0.841 | | | | |
-| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | extracted | 197.8 | 66.8 | 172.0 | 114.5 | 264.3 |
-| split over offset spec (goal) | at least 1.2 | extracted | 5.70 | 2.21 | 4.61 | 3.90 | 6.69 |
+| access_time, ns | at most 4.0 | extracted | 1.489 | 2.468 | 1.136 | 1.843 | 1.288 |
+| access_time_typical, ns (stretch) | at most 2.5 | extracted | 1.489 | | | | |
+| read_power, mW | at most 1.2 | extracted | 0.837 | | | | |
+| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | extracted | 230.5 | 183.5 | 268.8 | 188.9 | 262.8 |
+| split over offset spec (goal) | at least 1.2 | extracted | 6.64 | 6.07 | 7.20 | 6.44 | 6.66 |
 | offset_mean_CORNER, mV | -80 to 0 | extracted | -20.14 | -15.64 | -22.68 | -14.54 | -25.03 |
 | offset_sigma_CORNER, mV | at most 13.1 | extracted | 2.39 | 2.39 | 2.40 | 2.43 | 2.37 |
 | offset spec, abs(mean) + 6.1 sigma, mV (goal) | at most 80 (60, stretch) | extracted | 34.7 | 30.2 | 37.4 | 29.3 | 39.5 |
 | aged_skew_mean and sigma, mV | recorded | extracted | 10.69, 2.45 | | | | |
 | aged_balanced_mean and sigma, mV | recorded | extracted | 31.05, 2.43 | | | | |
 | aged improvement, 1 - skewed spec / balanced spec (goal) | at least 0.15 | extracted | 0.441 | | | | |
-| powerdown_current, uA | at most 30 | extracted | 1.51 | 1.23 | 24.98 | 1.33 | 2.89 |
+| powerdown_current, uA | at most 30 | extracted | 1.51 | 1.22 | 24.97 | 1.33 | 2.89 |
 | powerdown_data, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | wake_time, ns | at most 20 | extracted | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
-| wake_bitlines, mV | at most 20 | extracted | 0 | 0.010 | 0.43 | 0 | 0.013 |
+| wake_bitlines, mV | at most 20 | extracted | 0 | 0.010 | 0.43 | 0 | 0.014 |
 | wake_read, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | model_mean_CORNER, mV | recorded | model | -19.97 | -14.89 | -21.79 | -13.53 | -26.49 |
 | model error against offset_mean_CORNER, mV (goal) | at most 3 | model | 0.17 | 0.75 | 0.89 | 1.01 | 1.46 |
@@ -84,29 +89,48 @@ passives), ff_hot (ff, 1.98 V, 125 C, low passives), fs_cold (fs, 1.62 V, -40 C)
 | flow_hold, ns | at least 0 | stock flow | 0.118 | | | | |
 | flow_violations | 0 | stock flow | 0 | | | | |
 
-The offset spec meets the 60 mV stretch at every corner, the worst being 39.5 mV at sf_hot. The aged
-rows give both amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the skewed
-spec is 25.6 mV against 45.9 mV for the balanced amplifier, an improvement of 44.1%. At time zero the
+The offset spec meets the 60 mV stretch at every corner, the worst being 39.5 mV at sf_hot, and the
+smallest split, 183.5 mV at ss_cold, is six times the offset spec there. The aged rows give both
+amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the skewed spec is
+25.6 mV against 45.9 mV for the balanced amplifier, an improvement of 44.1%. At time zero the
 balanced amplifier has a mean of +0.62 mV and a sigma of 2.84 mV at tt. The sequencer's flow rows
-are timed over the slow and fast Liberty corners with a 5% derate. The model's mean is within 1.5 mV
-of the transistors' 40-sample mean at every corner (the model section below). The macro's area is a
-floorplan estimate of 7,946 um2, 0.0322 bit/um2, against 0.0430 bit/um2 for the kit's OpenRAM macro
-sky130_sram_1kbyte_1rw1r_32x256_8 (479.78 um by 397.5 um for 8 kbit); `python3 -m wursense.area
---table` gives its parts (the array at a 3.0 um by 2.5 um logic-rule cell, the drawn column pairs, the
-kit cells' Liberty areas, and the hand-drawn periphery's transistor footprints at the drawn core's
-density). doc/datasheet.md is made by `make datasheet` from this run.
+are timed over the slow and fast Liberty corners with a 5% derate. The model's mean is within
+1.5 mV of the transistors' 40-sample mean at every corner (the model section below). The macro's
+area is a floorplan estimate of 7,946 um2, 0.0322 bit/um2, against 0.0430 bit/um2 for the kit's
+OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (479.78 um by 397.5 um for 8 kbit);
+`python3 -m wursense.area --table` gives its parts (the array at a 3.0 um by 2.5 um logic-rule
+cell, the drawn column pairs, the kit cells' Liberty areas, and the hand-drawn periphery's
+transistor footprints at the drawn core's density). doc/datasheet.md is made by `make datasheet`
+from this run and the make timing run of 11eca80.
 
 The project's own rows and goals, from the same run (the offset benches drive their slice through a
 copy of the replica column, loaded as in the macro, and their SAE edge and SAISO-to-SAE lag are held
-to within 10% of the pattern bench's):
+to within 10% of the pattern bench's). Amplifier 1 of each column pair is measured in the same
+transients as amplifier 0, which the locked rows keep, and the pair goals take the worse of the two:
 
 | Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
+| offset1_mean_CORNER, mV | -80 to 0 | extracted | -20.12 | -15.43 | -23.05 | -14.35 | -25.23 |
+| offset1_sigma_CORNER, mV | at most 13.1 | extracted | 2.52 | 2.51 | 2.54 | 2.56 | 2.50 |
+| offset spec of the pair, the worse amplifier, mV (goal) | at most 80 | extracted | 35.5 | 30.7 | 38.6 | 30.0 | 40.5 |
+| split over the pair's offset spec (goal) | at least 1.2 | extracted | 6.49 | 5.97 | 6.97 | 6.30 | 6.49 |
+| samples whose search ended undecided, both amplifiers | recorded | extracted | 0 | 0 | 0 | 0 | 0 |
+| aged_skew1 and aged_balanced1, mean and sigma, mV | recorded | extracted | 10.70, 2.58; 31.31, 2.54 | | | | |
+| aged improvement of amplifier 1 (goal) | at least 0.15 | extracted | 0.435 | | | | |
+| balanced1_mean and sigma, mV | recorded | extracted | 1.11, 2.60 | | | | |
+| q_hold_pattern: largest excursion of a holding Q bit through a read, % of VDD | at most 10 | extracted | 2.25 | 2.05 | 2.37 | 2.10 | 2.36 |
+| q_hold_powerdown: the same, reads of the same word and of a word sharing half its bits, % of VDD | at most 10 | extracted | 2.30 | 2.07 | 2.37 | 2.11 | 2.36 |
 | output_hold: bits of Q that change during writes after a read | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| isolation_first: SAE at 0.2 VDD after SAISO at 0.8 VDD, ps | at least 0 | extracted | 29.2 | 63.4 | 12.7 | 53.1 | 17.1 |
-| wake_from_discharged: VDDP at release, mV | at most 200 | extracted | 54.7 | 40.7 | (0.55 V, not held) | 49.2 | 116.4 |
-| SAE edge 10 to 50%, offset bench / pattern bench, ps | within 10% | extracted | 97.5 / 103.1 | 140.1 / 146.7 | 84.6 / 91.1 | 102.8 / 106.7 | 97.7 / 107.6 |
-| SAISO 50% to SAE 50%, offset bench / pattern bench, ps | within 10% | extracted | 144.9 / 151.9 | 223.2 / 234.8 | 117.0 / 122.7 | 172.2 / 179.9 | 135.6 / 144.8 |
+| isolation_first: SAE at 0.2 VDD after SAISO at 0.8 VDD, ps | at least 0 | extracted | 29.0 | 63.3 | 12.7 | 53.0 | 17.2 |
+| wake_from_discharged: VDDP at release, mV | at most 200 | extracted | 55.5 | 40.5 | (0.55 V, not held) | 49.6 | 116.6 |
+| SAE edge 10 to 50%, offset bench / pattern bench, ps | within 10% | extracted | 97.5 / 102.6 | 140.1 / 146.5 | 84.6 / 90.3 | 102.8 / 106.6 | 97.7 / 106.6 |
+| SAISO 50% to SAE 50%, offset bench / pattern bench, ps | within 10% | extracted | 144.9 / 151.4 | 223.2 / 234.8 | 117.0 / 121.9 | 172.2 / 179.9 | 135.6 / 144.0 |
+| model split against the pattern bench's smallest, relative difference (goal) | at most 0.25 | model | 0.087 | 0.075 | 0.078 | 0.122 | 0.014 |
+
+A holding bit of Q moves by at most 2.4% of VDD while the amplifiers regenerate. Setup and hold of
+the inputs are not CI rows; they are characterised by `make timing` (the datasheet's Input timing).
+Their hold is longer than the clock-to-Q of the kit's fastest flop at every corner, so a register
+wired straight to A, D, EN or WE breaks it; the design notes propose a fix, which is not built.
 
 ### The drawn core
 
@@ -197,16 +221,20 @@ pattern benches, all on the extracted core):
 | model mean / transistors' 40-sample mean, mV | -19.97 / -20.14 | -14.89 / -15.64 | -21.79 / -22.68 | -13.53 / -14.54 | -26.49 / -25.03 |
 | model sigma (with noise) / transistors' 40-sample sigma, mV | 2.99 / 2.39 | 2.99 / 2.39 | 2.97 / 2.40 | 3.03 / 2.43 | 2.94 / 2.37 |
 | input noise estimate, mV rms | 0.45 | 0.39 | 0.52 | 0.39 | 0.51 |
-| model split / pattern bench's smallest split, mV | 472 / 198 | 412 / 67 | 541 / 172 | 394 / 115 | 513 / 264 |
-| model read failure, log10 per read and column (r = 0.8, time zero) | -4864 | -3765 | -6418 | -3376 | -5766 |
+| model split / pattern bench's smallest split, mV | 250.5 / 230.5 | 197.2 / 183.5 | 289.8 / 268.8 | 211.9 / 188.9 | 266.4 / 262.8 |
+| smaller margin of the read, split against the offset, sigma | 76.3 | 60.4 | 88.8 | 64.9 | 80.3 |
+| model read failure per read and column (r = 0.8, time zero) | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 |
 
-The model's sigma is 10% above make mc's 200-sample sigma (2.70 to 2.74 mV) and 25% above the CI
-run's 40-sample one. Its aged mean at tt under the aged bench's own condition (30 mV on the pair a
-read 1 stresses, none on the other) is +10.81 mV against the aged bench's +10.69 mV; since the model
-adds the same delvto shifts that the bench applies, this shows only that the offset is linear in
-them up to 30 mV, not that the aging law holds. The model's split is about twice the pattern bench's
-median and up to six times its smallest (design notes), so its failure rates are optimistic; the
-split rows on the transistors are what the specification holds.
+The model's sigma is 6 to 11% above make mc's 200-sample sigmas (2.70 to 2.86 mV over both
+amplifiers) and about 25% above the CI run's 40-sample ones of amplifier 0. Its aged mean at tt under the aged bench's own condition
+(30 mV on the pair a read 1 stresses, none on the other) is +10.81 mV against the aged bench's
++10.69 mV; since the model adds the same delvto shifts that the bench applies, this shows only that
+the offset is linear in them up to 30 mV, not that the aging law holds. The model's split is 1.4 to
+12.2% above the pattern bench's smallest split on the resolved grid (goal at most 25%), from a read
+deck of one row with the macro's own wordline and sense timing (design notes, "Model split above
+the pattern bench's"). Every margin is 60 sigma or more, far beyond where the offset's Gaussian tail
+is known, so the failure rate is printed only as the bound Q(8); the split rows on the transistors
+are what the specification holds.
 
 ### make mc
 
@@ -249,28 +277,37 @@ one sample at fs_cold that ended on the decision line (design notes).
 
 ### CPU
 
-CPU minutes of each bench in the CI run of commit 7b4b36e (`.ci/run` in a fresh clone, empty HOME,
+CPU minutes of each bench in the CI run of commit a52d315 (`.ci/run` in a fresh clone, empty HOME,
 ../shared beside it, nothing else of the project's running), from the records that each run leaves
-(scripts/cpu_report.py, printed at the end of the run). The whole run took 75.6 CPU minutes of
-simulation plus under a minute for the drawn core's DRC, LVS, extraction, read deck and layout fault,
-74 CPU minutes of user time in all and 12.4 minutes on 8 cores; on 2 cores that is about 40 minutes.
-The offset benches now stop each run once the latch has decided (design notes), which halved them.
-The area bench leaves no CPU record; it runs no simulation.
+(scripts/cpu_report.py, printed at the end of the run), beside the CI run of 7b4b36e, before the
+reads were resolved. The whole run took 137.4 CPU minutes of simulation plus under a minute for the
+drawn core's checks, 137 CPU minutes of user time in all and 23.3 minutes on 8 cores.
 
-| Bench | Runs | CPU minutes (7b4b36e) | CPU minutes (e9dfa1f) |
+That is over the 130 CPU minutes that the project set itself for CI, by 7.4 minutes, and it stays an
+open item. The pattern and powerdown benches cost 2.3 and 1.6 times what they did on the unresolved
+grid, because every measured read now runs on a step near 9 ps (design notes). The run is within
+30 minutes on 8 cores. Each ngspice run of the macro also holds 2.9 GB of memory, so eight at once
+need about 22 GiB; a first run, of commit 11d84d0, beside another simulation lost four runs to
+the out-of-memory killer (design notes). The area bench leaves no CPU record; it runs no simulation.
+
+| Bench | Runs | CPU minutes (a52d315) | CPU minutes (7b4b36e) |
 |---|---|---|---|
-| pattern | 5 | 36.4 | 42.0 |
-| powerdown | 5 | 19.4 | 22.9 |
-| offset | 200 | 9.4 | 20.0 |
-| model | 5 | 2.8 | |
-| aged | 40 | 2.1 | 3.8 |
-| offset (fault skew_on_saoutb) | 40 | 1.8 | 2.4 |
-| balanced | 40 | 1.4 | 2.9 |
-| seqflow | 1 | 1.2 | 1.7 |
-| model (fault bitcell_pass_gate_node) | 1 | 0.7 | |
+| pattern | 5 | 83.0 | 36.4 |
+| powerdown | 5 | 31.1 | 19.4 |
+| offset | 200 | 10.9 | 9.4 |
+| model | 5 | 3.6 | 2.8 |
+| aged | 40 | 2.4 | 2.1 |
+| offset (fault skew_on_saoutb) | 40 | 2.0 | 1.8 |
+| balanced | 40 | 1.7 | 1.4 |
+| seqflow | 1 | 1.4 | 1.2 |
+| model (fault bitcell_pass_gate_node) | 1 | 0.8 | 0.7 |
 | sequencer | 1 | 0.2 | 0.2 |
-| sequencer (fault ready_early) | 1 | 0.2 | 0.2 |
-| all | 340 | 75.6 | 96.1 |
+| sequencer (fault ready_early) | 1 | 0.3 | 0.2 |
+| all | 340 | 137.4 | 75.6 |
+
+Outside CI, the make mc run above took 144 CPU minutes, the make corners run of the corners document
+304 CPU minutes (24 runs), and the make timing run of the datasheet 95 to 150 CPU minutes a corner
+(20 ps codes, eight runs of the whole macro each).
 
 ## Using it
 

@@ -30,12 +30,44 @@ An access is set up on EN, WE, A and D and starts at the rising edge of CLK, whi
 | Parameter | Value |
 |---|---|
 | Clock period | 10 ns (100 MHz) |
-| Access time, CLK to Q | 1.577 ns at tt, 2.505 ns at ss_cold (limit 4 ns) |
-| Read power at 100 MHz | 0.8411 mW at tt |
-| Setup of EN, WE, A, D and PD before CLK | 9 ns, as the benches apply it |
-| Hold of EN, WE, A, D and PD after CLK | 1 ns, as the benches apply it |
+| Access time, CLK to Q | 1.489 ns at tt, 2.468 ns at ss_cold (limit 4 ns) |
+| Read power at 100 MHz | 0.8366 mW at tt |
+| Setup of EN, WE, A, D and PD before CLK | 0.191 ns at worst (PD, ss_low_hot) |
+| Hold of EN, WE, A, D and PD after CLK | 0.522 ns at worst (WE, ss_cold) |
 
-The pattern and powerdown benches change the inputs 1 ns after a rising edge of CLK, so they are stable for 9 ns before the next one. Holds shorter than 1 ns and setups shorter than 9 ns are not characterised, and a design that uses the macro must meet both figures.
+The setup and hold are measured on the whole macro and given per input and corner under Input timing below.
+
+## Input timing
+
+Setup and hold of each input from the make timing run of commit 11eca80 on 2026-12-24 (`make timing`, the whole macro with its extracted column pairs). Each search moves the change of one input against one edge of CLK in steps of 20 ps, in writes, reads, idle cycles and the power-down entry and exit, until a word is written or read wrong, an idle cycle changes Q, or READY moves at the wrong edge. Both are taken at the pins at half VDD. A setup is how long before the edge the new value must arrive, so a negative setup means that it may still arrive that long after the edge. A hold is how long after the edge the old value must stay. Each figure is the worst of the input's searches (D has a search of each bit, eight of setup and eight of hold).
+
+Besides the locked corners the run takes ff_high_cold (ff, 1.98 V, -40 C) and ss_low_hot (ss, 1.62 V, 125 C), where the kit's cells are fastest against a register's clock-to-Q and where its delay cells are slowest against its clock buffers.
+
+| Input | tt | ss_cold | ff_hot | ff_high_cold | ss_low_hot |
+|---|---|---|---|---|---|
+| A setup, ns | -0.213 | -0.425 | -0.175 | -0.138 | -0.362 |
+| A hold, ns | 0.272 | 0.522 | 0.222 | 0.196 | 0.437 |
+| D setup, ns | -0.193 | -0.385 | -0.155 | -0.138 | -0.342 |
+| D hold, ns | 0.272 | 0.502 | 0.202 | 0.196 | 0.437 |
+| EN setup, ns | -0.213 | -0.425 | -0.175 | -0.158 | -0.362 |
+| EN hold, ns | 0.272 | 0.502 | 0.222 | 0.196 | 0.437 |
+| WE setup, ns | -0.213 | -0.405 | -0.155 | -0.138 | -0.342 |
+| WE hold, ns | 0.272 | 0.522 | 0.222 | 0.197 | 0.437 |
+| PD setup, ns | 0.126 | 0.189 | 0.097 | 0.107 | 0.191 |
+| PD hold, ns | 0.027 | 0.018 | 0.026 | 0.027 | 0.028 |
+| largest hold, ns | 0.272 | 0.522 | 0.222 | 0.197 | 0.437 |
+
+A register that drives an input from the same clock changes it one clock-to-Q after the edge. The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold against the clock-to-Q of the kit's sky130_fd_sc_hd__dfxtp_1, simulated in the same run on the same cell netlists as the macro's, clocked through the benches' clock buffer and loaded by one input latch (the flop bench). The kit's cell netlists carry no wiring, so both the hold and the simulated clock-to-Q are shorter than the Liberty's, and the margin is taken on the simulated figures alone. The Liberty's smallest clock-to-Q, at the sharpest clock and the lightest load of its tables, is given beside them.
+
+| Corner | Largest hold, ns | Flop clock-to-Q, ns | Margin, ns | Liberty clock-to-Q, ns |
+|---|---|---|---|---|
+| tt | 0.272 | 0.159 | -0.113 | 0.265 (sky130_fd_sc_hd__tt_025C_1v80.lib) |
+| ss_cold | 0.522 | 0.270 | -0.252 | 0.538 (sky130_fd_sc_hd__ss_n40C_1v60.lib) |
+| ff_hot | 0.222 | 0.124 | -0.099 | 0.172 (sky130_fd_sc_hd__ff_100C_1v95.lib) |
+| ff_high_cold | 0.197 | 0.111 | -0.085 | 0.166 (sky130_fd_sc_hd__ff_n40C_1v95.lib) |
+| ss_low_hot | 0.437 | 0.254 | -0.183 | 0.523 (sky130_fd_sc_hd__ss_100C_1v60.lib) |
+
+At every corner of the run the hold is longer than the kit's fastest flop can guarantee, so a register wired straight to the macro's inputs breaks it. The integration must add delay (hold buffers) on those inputs until the margin is positive with the clock skew of the layout. The design notes propose moving that delay into the macro.
 
 ## Power-down and wake-up
 
@@ -50,11 +82,11 @@ The header turns on again as soon as PD falls. READY rises at the (WAKE + 1)-th 
 | 2 | 3 |
 | 3 | 4 |
 
-The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. A later release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 24.98 uA (ff_hot, limit 30 uA).
+The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. A later release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 24.97 uA (ff_hot, limit 30 uA).
 
 ## Characterised figures
 
-The macro's figures are from the run of commit 7b4b36e on 2026-12-24 (`signoff run signoff/sram16x16.toml`, folder /tmp/ci2/main/build/signoff/sram16x16), whose verdict was SIGNOFF PASS. The drawn core's are from the run of commit 7b4b36e on 2026-12-24 (`signoff run signoff/core.toml`), verdict SIGNOFF PASS. The corners are:
+The macro's figures are from the run of commit a52d315 on 2026-12-24 (`signoff run signoff/sram16x16.toml`, folder /work/ci_run/build/signoff/sram16x16), whose verdict was SIGNOFF PASS. The drawn core's are from the run of commit a52d315 on 2026-12-24 (`signoff run signoff/core.toml`), verdict SIGNOFF PASS. The corners are:
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -70,20 +102,20 @@ The View column tells what was simulated. Extracted means that the column pairs 
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | bits read back wrong, typical corner | bits | at most 0 | extracted | 0 | n/a | n/a | n/a | n/a |
 | function | bits read back wrong | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| access_time | clock to data out | ns | at most 4 | extracted | 1.577 | 2.505 | 1.148 | 1.938 | 1.398 |
-| access_time_typical | clock to data out, typical corner | ns | at most 2.5 (stretch) | extracted | 1.577 | n/a | n/a | n/a | n/a |
-| read_power | read power at 100 MHz, typical corner | mW | at most 1.2 | extracted | 0.8411 | n/a | n/a | n/a | n/a |
-| split_CORNER | smallest bitline split at SAE | mV | at least 0 | extracted | 197.8 | 66.75 | 172 | 114.5 | 264.3 |
+| access_time | clock to data out | ns | at most 4 | extracted | 1.489 | 2.468 | 1.136 | 1.843 | 1.288 |
+| access_time_typical | clock to data out, typical corner | ns | at most 2.5 (stretch) | extracted | 1.489 | n/a | n/a | n/a | n/a |
+| read_power | read power at 100 MHz, typical corner | mW | at most 1.2 | extracted | 0.8366 | n/a | n/a | n/a | n/a |
+| split_CORNER | smallest bitline split at SAE | mV | at least 0 | extracted | 230.5 | 183.5 | 268.8 | 188.9 | 262.8 |
 | offset_mean_CORNER | skewed offset mean; negative, against the aged shift (mean of 40 samples) | mV | -80 to 0 | extracted | -20.14 | -15.64 | -22.68 | -14.54 | -25.03 |
 | offset_sigma_CORNER | skewed offset sigma (sigma of 40 samples) | mV | at most 13.1 | extracted | 2.391 | 2.393 | 2.405 | 2.427 | 2.367 |
 | aged_skew_mean | aged skew offset mean (mean of 40 samples) | mV | none | extracted | 10.69 | n/a | n/a | n/a | n/a |
 | aged_skew_sigma | aged skew offset sigma (sigma of 40 samples) | mV | none | extracted | 2.45 | n/a | n/a | n/a | n/a |
 | aged_balanced_mean | aged balanced offset mean (mean of 40 samples) | mV | none | extracted | 31.05 | n/a | n/a | n/a | n/a |
 | aged_balanced_sigma | aged balanced offset sigma (sigma of 40 samples) | mV | none | extracted | 2.433 | n/a | n/a | n/a | n/a |
-| powerdown_current | supply current in power-down | uA | at most 30 | extracted | 1.512 | 1.225 | 24.98 | 1.326 | 2.886 |
+| powerdown_current | supply current in power-down | uA | at most 30 | extracted | 1.512 | 1.225 | 24.97 | 1.326 | 2.886 |
 | powerdown_data | bits of all 16 words read back wrong after power-down and wake-up | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | wake_time | power-down release to READY, WAKE = 0, PD released 2 ns after an edge | ns | at most 20 | extracted | 8.357 | 8.584 | 8.289 | 8.456 | 8.302 |
-| wake_bitlines | largest bitline distance below VDD at READY | mV | at most 20 | extracted | 0 | 0.0101 | 0.4288 | 0 | 0.01326 |
+| wake_bitlines | largest bitline distance below VDD at READY | mV | at most 20 | extracted | 0 | 0.01038 | 0.4324 | 0 | 0.0137 |
 | wake_read | bits of the first read after READY that are wrong (the word written on the power-down edge) | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | model_mean_CORNER | model's skewed offset mean | mV | none | model | -19.97 | -14.89 | -21.79 | -13.53 | -26.48 |
 | sequencer_bench | self-checking bench failures | - | at most 0 | RTL | 0 | n/a | n/a | n/a | n/a |
@@ -92,32 +124,51 @@ The View column tells what was simulated. Extracted means that the column pairs 
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | ns | at least 0 | stock flow | 0.118 | n/a | n/a | n/a | n/a |
 | flow_violations | routing and DRC violations after the stock flow | - | at most 0 | stock flow | 0 | n/a | n/a | n/a | n/a |
 | output_hold | bits of Q that change during writes of opposite data after a read | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| isolation_first | SAE at 0.2 VDD after SAISO at 0.8 VDD, smallest over the reads | ps | at least 0 | extracted | 29.18 | 63.39 | 12.75 | 53.13 | 17.13 |
-| wake_from_discharged | VDDP at power-down release; the wake rows hold only from a discharged periphery | mV | at most 200 | extracted | 54.67 | 40.69 | n/a | 49.18 | 116.4 |
+| isolation_first | SAE at 0.2 VDD after SAISO at 0.8 VDD, smallest over the reads | ps | at least 0 | extracted | 29.05 | 63.34 | 12.72 | 53.04 | 17.16 |
+| wake_from_discharged | VDDP at power-down release; the wake rows hold only from a discharged periphery | mV | at most 200 | extracted | 55.53 | 40.54 | n/a | 49.62 | 116.6 |
 | balanced_mean_tt | balanced offset mean at time zero, tt, for comparison (mean of 40 samples) | mV | none | extracted | 0.6172 | n/a | n/a | n/a | n/a |
 | balanced_sigma_tt | balanced offset sigma at time zero, tt, for comparison (sigma of 40 samples) | mV | none | extracted | 2.836 | n/a | n/a | n/a | n/a |
 | slice_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, offset bench (mean of 40 samples) | ps | none | extracted | 97.45 | 140.1 | 84.58 | 102.8 | 97.72 |
-| macro_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, pattern bench | ps | none | extracted | 103.1 | 146.7 | 91.15 | 106.7 | 107.6 |
+| macro_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, pattern bench | ps | none | extracted | 102.6 | 146.5 | 90.3 | 106.6 | 106.6 |
 | slice_saiso_lag_CORNER | SAISO to SAE at half VDD, offset bench (mean of 40 samples) | ps | none | extracted | 144.9 | 223.2 | 117 | 172.2 | 135.6 |
-| macro_saiso_lag_CORNER | SAISO to SAE at half VDD, pattern bench | ps | none | extracted | 151.9 | 234.8 | 122.7 | 179.9 | 144.8 |
-| model_split_over_spec_CORNER | model's split at SAE over its offset spec at time zero | - | at least 1.2 | model | 12.29 | 12.37 | 13.44 | 12.26 | 11.48 |
+| macro_saiso_lag_CORNER | SAISO to SAE at half VDD, pattern bench | ps | none | extracted | 151.4 | 234.8 | 121.9 | 179.9 | 144 |
+| model_split_over_spec_CORNER | model's split at SAE over its offset spec at time zero | - | at least 1.2 | model | 6.523 | 5.923 | 7.208 | 6.588 | 5.958 |
 | model_sigma_CORNER | model's offset sigma from the kit's draw and the sensitivities | mV | none | model | 2.986 | 2.992 | 2.973 | 3.029 | 2.943 |
 | model_noise_CORNER | estimate of the input noise from .noise in the sensing state | mV | none | model | 0.4517 | 0.3942 | 0.5173 | 0.3943 | 0.5125 |
-| model_split_CORNER | model's split at SAE | mV | none | model | 471.9 | 412 | 540.5 | 394.2 | 513.1 |
-| model_log10_failure_CORNER | model's log10 of the read failure rate per read and column, read-1 fraction 0.8 | - | none | model | -4864 | -3765 | -6418 | -3376 | -5766 |
+| model_split_CORNER | model's split at SAE | mV | none | model | 250.5 | 197.2 | 289.8 | 211.9 | 266.4 |
+| model_margin_sigma_CORNER | model's smallest margin of the split over the offset at time zero, in offset sigmas, read-1 fraction 0.8 | - | none | model | 76.32 | 60.43 | 88.8 | 64.94 | 80.31 |
+| model_failure_bound_CORNER | model's read failure rate per read and column at time zero, read-1 fraction 0.8, at most; Q(8) where the margin passes 8 sigma | - | none | model | 6.221e-16 | 6.221e-16 | 6.221e-16 | 6.221e-16 | 6.221e-16 |
 | model_aged_mean_tt | model's skewed mean aged as the aged bench ages it, tt | mV | none | model | 10.81 | n/a | n/a | n/a | n/a |
 | macro_area | macro area, floorplan estimate | um2 | none | floorplan estimate | 7946 | n/a | n/a | n/a | n/a |
 | bit_density | bits per um2, floorplan estimate | - | none | floorplan estimate | 0.03222 | n/a | n/a | n/a | n/a |
+| offset1_mean_CORNER | skewed offset mean, amplifier 1; negative, against the aged shift (mean of 40 samples) | mV | -80 to 0 | extracted | -20.12 | -15.43 | -23.05 | -14.35 | -25.23 |
+| offset1_sigma_CORNER | skewed offset sigma, amplifier 1 (sigma of 40 samples) | mV | at most 13.1 | extracted | 2.524 | 2.512 | 2.545 | 2.56 | 2.503 |
+| balanced1_mean_tt | balanced offset mean, amplifier 1, at time zero, tt, for comparison (mean of 40 samples) | mV | none | extracted | 1.113 | n/a | n/a | n/a | n/a |
+| balanced1_sigma_tt | balanced offset sigma, amplifier 1, at time zero, tt, for comparison (sigma of 40 samples) | mV | none | extracted | 2.597 | n/a | n/a | n/a | n/a |
+| aged_skew1_mean | aged skew offset mean, amplifier 1 (mean of 40 samples) | mV | none | extracted | 10.7 | n/a | n/a | n/a | n/a |
+| aged_skew1_sigma | aged skew offset sigma, amplifier 1 (sigma of 40 samples) | mV | none | extracted | 2.58 | n/a | n/a | n/a | n/a |
+| aged_balanced1_mean | aged balanced offset mean, amplifier 1 (mean of 40 samples) | mV | none | extracted | 31.31 | n/a | n/a | n/a | n/a |
+| aged_balanced1_sigma | aged balanced offset sigma, amplifier 1 (sigma of 40 samples) | mV | none | extracted | 2.535 | n/a | n/a | n/a | n/a |
+| offset_undecided_CORNER | share of samples whose search for skewed amplifier 0 ended undecided (mean of 40 samples) | - | none | extracted | 0 | 0 | 0 | 0 | 0 |
+| offset1_undecided_CORNER | share of samples whose search for skewed amplifier 1 ended undecided (mean of 40 samples) | - | none | extracted | 0 | 0 | 0 | 0 | 0 |
+| balanced_undecided_tt | share of samples whose search for balanced amplifier 0 ended undecided, tt (mean of 40 samples) | - | none | extracted | 0 | n/a | n/a | n/a | n/a |
+| balanced1_undecided_tt | share of samples whose search for balanced amplifier 1 ended undecided, tt (mean of 40 samples) | - | none | extracted | 0 | n/a | n/a | n/a | n/a |
+| q_hold_pattern | largest excursion of a Q bit that holds through a read, pattern bench | % of VDD | at most 10 | extracted | 2.249 | 2.048 | 2.374 | 2.105 | 2.362 |
+| q_hold_powerdown | largest excursion of a Q bit that holds through a read, powerdown bench (same word twice, half the bits shared) | % of VDD | at most 10 | extracted | 2.302 | 2.073 | 2.37 | 2.106 | 2.359 |
 
 signoff computes these goals from the rows above (spec.ROW is a row's value, the others are goals):
 
 | Goal | Definition | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
 | offset_spec_CORNER_mv | abs(spec.offset_mean_CORNER) + 6.1 * spec.offset_sigma_CORNER | at most 80 | 34.73 | 30.24 | 37.35 | 29.35 | 39.47 |
-| split_over_spec_CORNER | spec.split_CORNER / offset_spec_CORNER_mv | at least 1.2 | 5.697 | 2.207 | 4.606 | 3.903 | 6.696 |
+| split_over_spec_CORNER | spec.split_CORNER / offset_spec_CORNER_mv | at least 1.2 | 6.637 | 6.068 | 7.196 | 6.436 | 6.659 |
 | model_error_CORNER_mv | abs(spec.model_mean_CORNER - spec.offset_mean_CORNER) | at most 3 | 0.1666 | 0.7515 | 0.8896 | 1.011 | 1.458 |
-| sae_edge_match_CORNER | abs(spec.slice_sae_edge_CORNER / spec.macro_sae_edge_CORNER - 1) | at most 0.1 | 0.05515 | 0.0451 | 0.07207 | 0.03677 | 0.09202 |
-| saiso_lag_match_CORNER | abs(spec.slice_saiso_lag_CORNER / spec.macro_saiso_lag_CORNER - 1) | at most 0.1 | 0.04644 | 0.04922 | 0.04703 | 0.0424 | 0.06339 |
+| model_split_match_CORNER | abs(spec.model_split_CORNER / spec.split_CORNER - 1) | at most 0.25 | 0.08679 | 0.07474 | 0.07808 | 0.1217 | 0.01364 |
+| sae_edge_match_CORNER | abs(spec.slice_sae_edge_CORNER / spec.macro_sae_edge_CORNER - 1) | at most 0.1 | 0.05033 | 0.04392 | 0.06334 | 0.0359 | 0.08301 |
+| saiso_lag_match_CORNER | abs(spec.slice_saiso_lag_CORNER / spec.macro_saiso_lag_CORNER - 1) | at most 0.1 | 0.04311 | 0.04928 | 0.04061 | 0.04249 | 0.05782 |
+| offset1_spec_CORNER_mv | abs(spec.offset1_mean_CORNER) + 6.1 * spec.offset1_sigma_CORNER | at most 80 | 35.52 | 30.75 | 38.57 | 29.97 | 40.5 |
+| offset_spec_pair_CORNER_mv | max(offset_spec_CORNER_mv, offset1_spec_CORNER_mv) | at most 80 | 35.52 | 30.75 | 38.57 | 29.97 | 40.5 |
+| split_over_pair_spec_CORNER | spec.split_CORNER / offset_spec_pair_CORNER_mv | at least 1.2 | 6.489 | 5.969 | 6.969 | 6.303 | 6.489 |
 
 | Goal | Definition | Limit | Value |
 |---|---|---|---|
@@ -125,8 +176,12 @@ signoff computes these goals from the rows above (spec.ROW is a row's value, the
 | aged_balanced_spec_mv | abs(spec.aged_balanced_mean) + 6.1 * spec.aged_balanced_sigma | none | 45.89 |
 | aged_improvement | 1 - aged_skew_spec_mv / aged_balanced_spec_mv | at least 0.15 | 0.4413 |
 | offset_spec_worst_mv | max(offset_spec_tt_mv, offset_spec_ss_cold_mv, offset_spec_ff_hot_mv, offset_spec_fs_cold_mv, offset_spec_sf_hot_mv) | none | 39.47 |
+| aged_skew1_spec_mv | abs(spec.aged_skew1_mean) + 6.1 * spec.aged_skew1_sigma | none | 26.44 |
+| aged_balanced1_spec_mv | abs(spec.aged_balanced1_mean) + 6.1 * spec.aged_balanced1_sigma | none | 46.78 |
+| aged_improvement1 | 1 - aged_skew1_spec_mv / aged_balanced1_spec_mv | at least 0.15 | 0.4348 |
+| offset_spec_pair_worst_mv | max(offset_spec_pair_tt_mv, offset_spec_pair_ss_cold_mv, offset_spec_pair_ff_hot_mv, offset_spec_pair_fs_cold_mv, offset_spec_pair_sf_hot_mv) | none | 40.5 |
 
-The drawn core on its own, from the run of commit 7b4b36e on 2026-12-24, with both columns of each column pair read at +60 and -60 mV:
+The drawn core on its own, from the run of commit a52d315 on 2026-12-24, with both columns of each column pair read at +60 and -60 mV:
 
 | Row | About | Unit | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -143,31 +198,31 @@ The drawn core on its own, from the run of commit 7b4b36e on 2026-12-24, with bo
 
 ![offset distributions](img/datasheet_offset.png)
 
-Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit 7b4b36e on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV.
+Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit a52d315 on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV.
 
 ### Offset against skew ratio
 
 ![offset against skew ratio](img/datasheet_skew.png)
 
-The lines are the model's mean offset, wursense.model's built_in_mv(skew, veff) with each corner's Veff (model). The points are the transistors' means without mismatch at n = 0, 1 and 3 skew devices, at the skew ratios that were measured for them. Both are from the model bench at commit c61fec8-dirty, which `make model-parameters` ran on the extracted column pairs and recorded in characterise/model_parameters.toml.
+The lines are the model's mean offset, wursense.model's built_in_mv(skew, veff) with each corner's Veff (model). The points are the transistors' means without mismatch at n = 0, 1 and 3 skew devices, at the skew ratios that were measured for them. Both are from the model bench at commit 41c889c-dirty, which `make model-parameters` ran on the extracted column pairs and recorded in characterise/model_parameters.toml.
 
 ### Read
 
 ![read waveforms](img/datasheet_read.png)
 
-The first timed read of the pattern bench at tt, ss_cold, column 0, from the run of commit 7b4b36e on 2026-12-24 (extracted). SAISO isolates the latch nodes from the bitlines before SAE fires, and the latch then resolves the split that it holds.
+The first read of the pattern bench at tt, ss_cold, column 0, from the run of commit a52d315 on 2026-12-24 (extracted). SAISO isolates the latch nodes from the bitlines before SAE fires, and the latch then resolves the split that it holds.
 
 ### Wake-up
 
 ![wake-up](img/datasheet_wake.png)
 
-The end of the power-down in the powerdown bench at tt, from the run of commit 7b4b36e on 2026-12-24 (extracted). PD falls, the header charges VDDP, the precharge brings the bitlines to VDD, and READY rises at the next edge of CLK.
+The end of the power-down in the powerdown bench at tt, from the run of commit a52d315 on 2026-12-24 (extracted). PD falls, the header charges VDDP, the precharge brings the bitlines to VDD, and READY rises at the next edge of CLK.
 
 ### Corners
 
 ![access time and power-down current over corners](img/datasheet_corners.png)
 
-Access time and supply current in power-down at the 5 corners of the run of commit 7b4b36e on 2026-12-24 (extracted, circles) and at the crossings of the make corners run of commit 7b4b36e on 2026-12-24 (extracted, triangles).
+Access time and supply current in power-down at the 5 corners of the run of commit a52d315 on 2026-12-24 (extracted). The crossings of supply, temperature and process are not in this plot, because no make corners run was given.
 
 ### The drawn core
 

@@ -241,6 +241,14 @@ The CI run of commit e9dfa1f, with the drawing as it now is, took 96.1 CPU minut
 powerdown 22.9, offset 20.0), 3.9 minutes inside the budget, with short simulations of the project
 running beside it.
 
+The CI run of commit a52d315, the first with every measured read on a step near 9 ps, took 137.4 CPU
+minutes against the 130 that the project now holds CI to: pattern 83.0 and powerdown 31.1, against
+36.4 and 19.4 on the unresolved grid (CI run of 7b4b36e). It ran alone on 8 cores in 23.3 minutes.
+It stays over its budget. The places to look are the gate of the step bound, which stays open until
+SAE has been high for 0.5 ns and every output is at a rail, the number of reads that the pattern
+bench resolves (all 32), and a lower source frequency where the 15 ps limit leaves room. None was
+tried in this landing.
+
 ## Built-in offset of the model from the paper's discharge depth
 
 Equation (3) of the skew paper takes the latch's discharge to the metastable point as VDD/2. With the
@@ -338,7 +346,8 @@ sample 44 did not resolve within 30 ns at a bisection input of 0.625 mV, both ou
 1.619 V), so both latch nodes sat near the metastable point, which at ss_cold is about 0.61 V, where
 the Mdown pair has little gain. The other corners and amplifiers of that run finished, but the
 report stops at the first missing statistic, so the README keeps the table of 58a5af7. A read never
-puts the latch this close to its trip point (the smallest split is 67 mV at ss_cold), but the
+puts the latch this close to its trip point (the smallest split is 183.5 mV at ss_cold, CI run of
+a52d315), but the
 bench's search does; the slow regeneration at ss_cold is not mended in this landing.
 
 A step that cannot decide has found the trip point to within that step, so such a middle step now
@@ -349,7 +358,9 @@ more 30 ns runs. An undecided bracket end still fails the sample. With both ampl
 their own sources, sample 44 of the balanced cell at ss_cold now decides at 0.625 mV after 26.66 ns
 (`signoff sim` of the balanced bench at ss_cold, 45 samples). Its deck run again by hand with a
 20 ns read ends amplifier 0 undecided at 0.625 mV (both outputs at 1.62 V), while amplifier 1
-reaches the same 1.64 mV as the full run, and the log passes the check.
+reaches the same 1.64 mV as the full run, and the log passes the check. `make mc JOBS=4` on the
+drawing of b753148 then finished with no undecided sample of either amplifier at any corner (the
+README's table).
 
 ## Both amplifiers of the column pair measured
 
@@ -421,23 +432,26 @@ clock-to-Q of the kit's dfxtp_1 on the same cell netlists (the flop bench):
 |---|---|---|---|
 | ss_cold | 0.522 | 0.270 | -0.252 |
 | tt | 0.272 | 0.159 | -0.113 |
-| ff_hot | 0.222 | 0.124 | -0.098 |
+| ff_hot | 0.222 | 0.124 | -0.099 |
 | ss_low_hot | 0.437 | 0.254 | -0.183 |
-| ff_high_cold | HOLD_FHC | 0.111 | MARGIN_FHC |
+| ff_high_cold | 0.197 | 0.111 | -0.085 |
 
 A register on the same clock wired straight to the macro's inputs therefore breaks the hold at every
-corner, by 0.1 to 0.25 ns. The datasheet says so, and an integration must add hold buffers on these
+corner, by 0.09 to 0.25 ns. The datasheet says so, and an integration must add hold buffers on these
 inputs until the margin is positive with its clock skew. PD's hold is under 0.03 ns at every corner,
 well inside the flop's clock-to-Q, and needs nothing.
 
 The fix that we propose, not built yet, moves that delay into the macro: one
 sky130_fd_sc_hd__dlygate4sd3_1 on VDDP in front of the D pin of each of the 22 input latches. On the
 kit's cell netlists it delays an edge by 0.25 to 0.27 ns at ff and 1.98 V and by 0.67 to 0.71 ns at
-ss_cold (single-cell decks of the review below), so the hold falls to about -0.05 ns at ff_hot and
--0.15 ns at ss_cold, and the margin against the flop becomes about 0.17 ns at ff_hot and 0.42 ns at
-ss_cold. The setup rises by the same delay, to about +0.3 ns at ss_cold against a 10 ns period. The
-access time from CLK is unchanged for inputs that meet the setup, because the latches are
-transparent while CLK is low and the delayed inputs reach the decoder through them before the edge.
+ss_cold (single-cell decks run for the design review's section on the proposed hold fix), so the
+hold falls to about -0.05 ns at ff_hot and -0.15 ns at ss_cold, and the margin against the flop
+becomes about 0.16 ns at ff_high_cold, 0.17 ns at ff_hot and 0.42 ns at ss_cold. The setup rises by
+the same delay, to about +0.3 ns at ss_cold against a 10 ns period. The access time from CLK is
+unchanged for inputs that arrive a delay ahead of the edge, as in every bench, because the latches
+are transparent while CLK is low and the decoder settles before the edge. An input at its setup
+limit reaches the decoder after the edge (review case H3), so the access time must also be measured
+with the inputs at their setup once the fix is built.
 The cost is 22 cells (about 220 um2 by their Liberty area) and up to about 60 uW of read power when
 every input toggles. An earlier latch close (CKL from the CLK pin, bypassing the clock gate) was
 rejected as the only fix: it saves only the clock gate's 0.10 to 0.15 ns at ff_hot. The design
@@ -457,3 +471,13 @@ two corners and 1.62 V at ff are what the failing runs share, and the last read 
 others in that no input changes after it, so no breakpoint falls in its window. The cause is not
 found yet, and nothing was changed: the refusal is the measurement working as intended, and the
 two corners stay misses in the corners document until the step bound holds there.
+
+## A CI run killed for memory
+
+The first `.ci/run` of 11d84d0 ran beside the last corner of make timing and lost four
+ngspice runs of the pattern and powerdown benches to the kernel's out-of-memory killer. Every
+ngspice run of the macro holds 2.9 GB from the start, almost all of it the kit's models, so the
+eight runs that signoff starts on eight cores take about 22 GiB of the machine's 23 GiB, and one
+more run of the whole macro does not fit. Nothing else runs beside CI now, and the run was made
+again on a quiet machine. A machine for CI needs about 3 GB of memory for each core that signoff
+uses.
