@@ -827,18 +827,17 @@ def timing_run(folder, locked):
                    key=lambda path: (locked.index(path.name) if path.name in locked else len(locked), path.name))
     if not found:
         raise DatasheetError(f"{folder} holds no CORNER/spec/timing/CORNER/{setup_hold.STEP_LOG} of make timing")
-    lines, failures = setup_hold.table(found)
+    runs, failures = setup_hold.corner_runs(found)
     if failures:
         raise DatasheetError("timing run: " + "; ".join(failures))
-    lines = [line for line in lines if not line.startswith("| CPU minutes ")]
     columns = []
-    for path in found:
+    for corner, figures in runs:
         try:
-            corner, figures = setup_hold.corner_run(path)
             printed = liberty.flop_clock_to_q(corner) if corner in liberty.CORNER_LIBERTY else None
-        except (setup_hold.SetupHoldError, liberty.LibertyError, ValueError) as error:
-            raise DatasheetError(f"timing run, {path}: {error}") from None
+        except liberty.LibertyError as error:
+            raise DatasheetError(f"timing run, {corner}: {error}") from None
         columns.append((corner, figures, simulated_clock_to_q(folder, corner), printed))
+    lines = setup_hold.table_lines(runs, cpu=False)
     stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in found)
     return Timing(name_run(folder, stamp, "make timing run"), lines, columns)
 

@@ -765,9 +765,8 @@ def corner_run(folder):
     return corner, found
 
 
-def table(folders):
-    """A markdown table of the inputs' setup and hold and the CPU minutes at each corner, and the runs
-    that failed."""
+def corner_runs(folders):
+    """(corner, figures) of each run folder, figures None where it failed, and the failures."""
     columns, failures = [], []
     for folder in folders:
         folder = Path(folder)
@@ -776,12 +775,24 @@ def table(folders):
         except (SetupHoldError, OSError, ValueError) as error:
             failures.append(f"{folder}: {error}")
             columns.append((folder.name, None))
+    return columns, failures
+
+
+def table_lines(columns, cpu=True):
+    """A markdown table of the inputs' setup and hold at each corner, and the CPU minutes."""
     lines = ["| Input | " + " | ".join(corner for corner, _ in columns) + " |",
              "|---" * (len(columns) + 1) + "|"]
-    for key, label in ROWS + [("hold_largest_ns", "largest hold, ns"), ("cpu_minutes", "CPU minutes")]:
+    rows = ROWS + [("hold_largest_ns", "largest hold, ns")] + ([("cpu_minutes", "CPU minutes")] if cpu else [])
+    for key, label in rows:
         cells = ["failed" if found is None else f"{found[key]:.3f}" for _, found in columns]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    return lines, failures
+    return lines
+
+
+def table(folders):
+    """The table of the run folders, and the runs that failed."""
+    columns, failures = corner_runs(folders)
+    return table_lines(columns), failures
 
 
 def main(argv):
