@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ff_hot fs_cold sf_hot
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical corners mc aging model-parameters test unit signoff views update-views layout extract layout-png datasheet clean timing
+.PHONY: all typical corners resolved mc aging model-parameters test unit signoff views update-views layout extract layout-png datasheet clean timing
 
 all: views
 
@@ -65,6 +65,12 @@ sweep-%:
 	    > $(OUT)/corners/$*/$$bench.log 2>&1 || status=$$?; \
 	  echo $$status > $(OUT)/corners/$*/$$bench.status; \
 	done
+
+# the pattern and powerdown benches with every read resolved, at the five locked corners: the reads
+# that CI resolves must set the split, the access time and the holding bits' excursion
+resolved: views layout
+	@rm -rf $(OUT)/resolved && mkdir -p $(OUT)
+	signoff sim characterise/resolved.toml pattern_resolved powerdown_resolved -j $(JOBS) --out $(OUT)/resolved
 
 # fixed-seed mismatch on the column slice, both amplifiers of the skewed and balanced cells at every corner
 mc: views layout

@@ -63,19 +63,19 @@ CQ14 q14 0 10f
 XQL15 0 q15 0 0 vdrv vdrv qff15 sky130_fd_sc_hd__dfxtp_1
 CQ15 q15 0 10f
 
-* Step bound over the reads that RESOLVE marks, bench only. Between breakpoints ngspice can cross a whole read in steps
-* of 60 to 250 ps, which moves the access time and the split. While the gate below is open, two
-* 14 GHz sources in quadrature on capacitors of their own hold the step near 9 ps and load no node of
-* the macro. The gate opens at the rising CLK of a read, where the clock ramp has just cut the step,
-* so the pair takes hold at once. It closes once SAE, delayed through 0.5 ns, is high and no amplifier
-* output or bit of Q is between its rails.
+* Step bound over the reads that RESOLVE marks, or over every read where the deck sets every_read = 1,
+* bench only. Between breakpoints ngspice can cross a whole read in steps of 60 to 250 ps, which moves
+* the access time and the split. While the gate below is open, two 14 GHz sources in quadrature on
+* capacitors of their own hold the step near 9 ps and load no node of the macro. The gate opens at the
+* rising CLK of a read, where the clock ramp has just cut the step, so the pair takes hold at once. It
+* closes once SAE, delayed through 0.5 ns, is high and no amplifier output or bit of Q is between its rails.
 .func rising(x, level) {0.5 * (1 + tanh((x - level) / (0.01 * vdd)))}
 .func mid(x) {rising(x, 0.05 * vdd) * (1 - rising(x, 0.95 * vdd))}
 .func clip(x) {min(1, max(0, x))}
 BSAE sae_copy 0 V = v(xdut.sae)
 RSAE sae_copy sae_late 500
 CSAE sae_late 0 1p
-BGATE read_gate 0 V = rising(v(resolve_s), 0.5 * vdd) * rising(v(xdut.rd), 0.5 * vdd) * rising(v(clk), 0.5 * vdd)
+BGATE read_gate 0 V = rising(max(v(resolve_s), every_read * vdd), 0.5 * vdd) * rising(v(xdut.rd), 0.5 * vdd) * rising(v(clk), 0.5 * vdd)
 + * clip(1 - rising(v(sae_late), 0.5 * vdd)
 + + mid(v(q0)) + mid(v(q1)) + mid(v(q2)) + mid(v(q3))
 + + mid(v(q4)) + mid(v(q5)) + mid(v(q6)) + mid(v(q7))

@@ -12,6 +12,8 @@ VDRV vdrv 0 {vdd}
 
 XDUT clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd wake0 wake1 rst_n ready vdd 0 sram16x16
+* the step bound over the reads that the stimulus marks
+.param every_read=0
 .include fixture.spice
 
 .option klu bypass=1

@@ -496,7 +496,7 @@ class PatternFiguresTest(FiguresCase):
                 self.assertEqual(figures["errors"], 1)
 
     def test_split_is_the_smaller_of_bitline_and_latch(self):
-        edge = first_read(self.schedule) + 3
+        edge = 32
         self.assertAlmostEqual(self.run_with(latch={(edge, 7): 0.2})["split_mv"], 200.0, places=2)
         self.assertAlmostEqual(self.run_with(bitline={(edge, 7): 0.2})["split_mv"], 200.0, places=2)
 
@@ -528,8 +528,8 @@ class PatternFiguresTest(FiguresCase):
         self.assertAlmostEqual(lead, 1e3 * (SAE_FIFTH_NS - (SAE_NS + 0.02) - SAISO_HIGH_AFTER_NS), places=2)
         self.assertLess(lead, 0)
 
-    def test_saiso_lag_is_the_mean_over_the_reads(self):
-        reads = len(self.schedule.reads())
+    def test_saiso_lag_is_the_mean_over_the_resolved_reads(self):
+        reads = len(self.schedule.resolved_reads())
         for edge in (first_read(self.schedule), last_read(self.schedule)):
             with self.subTest(edge=edge):
                 lag = self.run_with(saiso={edge: SAISO_NS - 0.2})["saiso_lag_ps"]
@@ -550,7 +550,7 @@ class PatternFiguresTest(FiguresCase):
                 self.run_with(coarse={edge})
 
     def test_one_long_step_across_a_measured_crossing_is_refused(self):
-        edge = first_read(self.schedule) + 5
+        edge = 32
         late = toggling_bit(self.schedule, edge, True)
         crossings = {"SAE at 0.2 VDD": SAE_FIFTH_NS, "SAE at 0.5 VDD": SAE_NS, "SAISO at 0.5 VDD": SAISO_NS,
                      f"Q{late}'s crossing": 1.7}
@@ -577,9 +577,28 @@ class PatternFiguresTest(FiguresCase):
                                1e3 * VDD * READ_CURRENT, places=5)
 
     def test_missing_clock_edge_at_a_read_fails(self):
-        for edge in (first_read(self.schedule), last_read(self.schedule)):
+        for edge in (first_read(self.schedule), 20, last_read(self.schedule)):
             with self.subTest(edge=edge), self.assertRaises(MeasureError):
                 self.run_with(missing_clock={edge})
+
+    def test_resolved_reads(self):
+        # rows 0 and 15 in both polarities, edge 49 holding every bit of Q, and 0x5555 read after 0xAAAA
+        self.assertEqual(self.schedule.resolved, (17, 19, 32, 49, 54, 56, 64))
+        self.assertEqual([(self.schedule.access_at(edge).address, self.schedule.access_at(edge).data)
+                          for edge in self.schedule.resolved],
+                         [(0, 0x5555), (2, 0x5555), (15, 0xAAAA), (0, 0xAAAA), (5, 0x5555), (7, 0x5555), (15, 0x5555)])
+        for edge in (19, 54, 56):
+            self.assertEqual(self.schedule.access_at(edge - 1).data, 0xAAAA)
+
+    def test_unresolved_reads_count_errors_only(self):
+        # a coarse read with a small split and a slow bit is not judged, its wrong bit is
+        edge = 20
+        slow = toggling_bit(self.schedule, edge, True)
+        figures = self.run_with(coarse={edge}, bitline={(edge, 3): 0.05}, delays={(edge, slow): 3.0 * ACCESS_NS})
+        self.assertAlmostEqual(figures["split_mv"], 1e3 * BITLINE_SPLIT, places=2)
+        self.assertAlmostEqual(figures["tck_dout_ns"], ACCESS_NS, places=4)
+        self.assertEqual(figures["errors"], 0)
+        self.assertEqual(self.run_with(coarse={edge}, wrong={(edge, slow)})["errors"], 1)
 
     def test_missing_clock_edge_at_a_write_fails(self):
         for edge in (1, 33):
@@ -704,6 +723,58 @@ class PowerdownFiguresTest(FiguresCase):
             self.run_with(steps={(repeat, 1.4): 0.05})
 
 
+class EveryReadFiguresTest(unittest.TestCase):
+    """A pattern run with every read resolved, against the reads that CI resolves."""
+
+    def setUp(self):
+        self.schedule = pattern()
+        self.ci_reads = set(self.schedule.resolved)
+        self.schedule.resolved = None
+
+    def figures(self, **faults):
+        synthetic = Synthetic(self.schedule)
+        for name, value in faults.items():
+            setattr(synthetic, name, value)
+        return measure.every_read_figures(synthetic.waves(), self.schedule, VDD, self.ci_reads)
+
+    def test_clean_run_has_no_gap(self):
+        figures, reads = self.figures()
+        self.assertEqual(len(reads), 32)
+        self.assertAlmostEqual(figures["split_gap_mv"], 0.0, places=6)
+        self.assertAlmostEqual(figures["access_gap_ps"], 0.0, places=6)
+        self.assertAlmostEqual(figures["split_mv"], 1e3 * BITLINE_SPLIT, places=2)
+
+    def test_worst_read_outside_the_ci_reads(self):
+        figures, _ = self.figures(bitline={(20, 3): 0.12}, delays={(21, toggling_bit(self.schedule, 21, False)): 1.56})
+        self.assertAlmostEqual(figures["split_mv"], 120.0, places=2)
+        self.assertAlmostEqual(figures["split_gap_mv"], 1e3 * BITLINE_SPLIT - 120.0, places=2)
+        self.assertAlmostEqual(figures["access_gap_ps"], 60.0, places=2)
+
+    def test_worst_read_inside_the_ci_reads(self):
+        figures, _ = self.figures(bitline={(32, 3): 0.12, (20, 5): 0.2},
+                                  delays={(64, toggling_bit(self.schedule, 64, True)): 1.6,
+                                          (21, toggling_bit(self.schedule, 21, False)): 1.56})
+        self.assertAlmostEqual(figures["split_gap_mv"], 0.0, places=6)
+        self.assertAlmostEqual(figures["access_gap_ps"], 0.0, places=6)
+        self.assertAlmostEqual(figures["tck_dout_ns"], 1.6, places=4)
+
+    def test_every_read_must_be_resolved(self):
+        with self.assertRaisesRegex(MeasureError, "edge 20 is not resolved"):
+            self.figures(coarse={20})
+
+    def test_ci_read_that_is_no_read_fails(self):
+        self.ci_reads = {17, 33}
+        with self.assertRaisesRegex(MeasureError, "not all reads"):
+            self.figures()
+
+    def test_read_table(self):
+        _, reads = self.figures(bitline={(20, 3): 0.12})
+        lines = measure.read_table(reads).splitlines()
+        self.assertEqual(lines[0], "edge,errors,access_ns,split_mv,excursion_mv")
+        self.assertEqual(len(lines), 33)
+        self.assertEqual(lines[4], "20,0,1.5000,120.00,0.00")
+
+
 def run_measure(*arguments, environment=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(environment or {})
@@ -745,6 +816,14 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(figures["isolation_lead_ps"], 1e3 * ISOLATION_LEAD_NS, places=2)
         self.assertAlmostEqual(figures["sae_edge_ps"], 1e3 * SAE_EDGE_NS, places=2)
         self.assertAlmostEqual(figures["read_power_mw"], 1e3 * VDD * READ_CURRENT, places=5)
+
+    def test_every_read_of_the_pattern(self):
+        result = run_measure("pattern_resolved", str(self.root / "pattern.dat"), environment={"SIGNOFF_VDD": "1.8"})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed(result.stdout)
+        self.assertEqual((figures["errors"], figures["split_gap_mv"], figures["access_gap_ps"]), (0, 0, 0))
+        table = (self.root / measure.READ_TABLE).read_text().splitlines()
+        self.assertEqual([line.split(",")[0] for line in table[1:]], [str(edge) for edge in range(17, 33)] + [str(edge) for edge in range(49, 65)])
 
     def test_powerdown_file_in_the_signoff_folder(self):
         environment = {"SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(self.root / "run")}
@@ -922,8 +1001,10 @@ class StimulusTest(unittest.TestCase):
                              set(INPUTS) | {"CLK", "PD", "RST_N", "RESOLVE"} | ({"DIS"} if name == "powerdown" else set()))
 
     def test_resolve_marks_the_measured_reads(self):
-        # every read of the pattern bench, the last two of the powerdown bench, changing while CLK is low
-        self.assertEqual(self.sources["pattern"]["RESOLVE"], [(0.0, 1)])
+        # seven reads of the pattern bench, the last two of the powerdown bench, changing while CLK is low
+        edges = [self.schedules["pattern"].edges[index] for index in (17, 19, 32, 49, 54, 56, 64)]
+        self.assertEqual(transitions(self.sources["pattern"]["RESOLVE"]),
+                         [change for edge in edges for change in ((edge - 3.0, edge - 2.8, 1), (edge + 7.0, edge + 7.2, 0))])
         schedule = self.schedules["powerdown"]
         edges = [schedule.edges[index] for index in schedule.resolved]
         self.assertEqual(transitions(self.sources["powerdown"]["RESOLVE"]),

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LEAF_CELLS = ["precharge", "write_driver", "sense_amp", "sense_amp_balanced", "replica", "output_latch", "control"]
 # the kit cells of the control block, which hangs one gate on SAE
-CONTROL_KIT_CELLS = ["and2b_1", "and3_1", "and3b_1", "buf_2", "buf_8", "clkbuf_4", "clkbuf_8", "dlxbn_1", "dlxtn_1"]
+CONTROL_KIT_CELLS = ["and2b_1", "and3_1", "and3b_1", "buf_2", "buf_8", "clkbuf_4", "clkbuf_8", "dlxbn_1", "dlxtn_1",
+                     "dlygate4sd3_1"]
 KIT_INCLUDES = [
     "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",

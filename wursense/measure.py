@@ -1,6 +1,7 @@
 """Figures of the pattern and powerdown benches, from the waveforms their decks write.
 
     python3 -m wursense.measure pattern [WAVEFORMS]
+    python3 -m wursense.measure pattern_resolved [WAVEFORMS]    every read resolved, and what CI's reads miss
 
 WAVEFORMS defaults to waveforms.dat in $SIGNOFF_DIR, as benches/fixture.spice writes it.
 """
@@ -196,22 +197,59 @@ def check_clock(wave, schedule, vdd):
         _clock_edge(wave, schedule, index, vdd)
 
 
-def pattern_figures(wave, schedule, vdd):
-    check_clock(wave, schedule, vdd)
-    reads = read_results(wave, schedule, vdd, schedule.resolved_reads())
-    windows = [(schedule.edges[r["edge"]] * NS, (schedule.edges[r["edge"]] + PERIOD_NS) * NS) for r in reads]
-    current = sum(wave.average("isup", start, stop) for start, stop in windows) / len(windows)
+def read_power_mw(wave, schedule, vdd):
+    """The macro's supply power averaged over every read cycle, resolved or not."""
+    windows = [(schedule.edges[access.edge] * NS, (schedule.edges[access.edge] + PERIOD_NS) * NS)
+               for access in schedule.reads()]
+    return 1e3 * vdd * sum(wave.average("isup", start, stop) for start, stop in windows) / len(windows)
+
+
+def sense_figures(reads, vdd):
+    """Figures of the resolved reads."""
     return {
-        "errors": sum(r["errors"] for r in reads),
-        "hold_errors": hold_errors(wave, schedule, vdd),
         "tck_dout_ns": max(r["access_ns"] for r in reads),
         "split_mv": 1e3 * min(r["split_v"] for r in reads),
         "isolation_lead_ps": 1e12 * min(r["isolation_lead_s"] for r in reads),
         "sae_edge_ps": 1e12 * sum(r["sae_edge_s"] for r in reads) / len(reads),
         "saiso_lag_ps": 1e12 * sum(r["saiso_lag_s"] for r in reads) / len(reads),
-        "read_power_mw": 1e3 * vdd * current,
         "q_excursion_pct": 100 * max(r["excursion_v"] for r in reads) / vdd,
     }
+
+
+def pattern_figures(wave, schedule, vdd):
+    """Errors from every read, sense figures from the reads that the bench resolves."""
+    check_clock(wave, schedule, vdd)
+    errors = read_errors(wave, schedule, vdd, schedule.reads())
+    reads = read_results(wave, schedule, vdd, schedule.resolved_reads())
+    figures = {"errors": sum(errors), "hold_errors": hold_errors(wave, schedule, vdd)}
+    figures.update(sense_figures(reads, vdd))
+    figures["read_power_mw"] = read_power_mw(wave, schedule, vdd)
+    return figures
+
+
+def every_read_figures(wave, schedule, vdd, ci_reads):
+    """A run with every read resolved: its sense figures over all reads, and how far the reads that CI
+    resolves (ci_reads, by edge) fall short of them. Zero gaps mean that CI's reads set the figures."""
+    check_clock(wave, schedule, vdd)
+    reads = read_results(wave, schedule, vdd, schedule.reads())
+    chosen = [r for r in reads if r["edge"] in ci_reads]
+    if len(chosen) != len(ci_reads):
+        raise MeasureError(f"the reads {sorted(ci_reads)} are not all reads of the schedule")
+    figures = {"errors": sum(r["errors"] for r in reads)}
+    figures.update(sense_figures(reads, vdd))
+    ci = sense_figures(chosen, vdd)
+    figures["split_gap_mv"] = ci["split_mv"] - figures["split_mv"]
+    figures["access_gap_ps"] = 1e3 * (figures["tck_dout_ns"] - ci["tck_dout_ns"])
+    figures["q_excursion_gap_pct"] = figures["q_excursion_pct"] - ci["q_excursion_pct"]
+    return figures, reads
+
+
+def read_table(reads):
+    """One line a read: edge, bits wrong, access time, split and holding-bit excursion."""
+    lines = ["edge,errors,access_ns,split_mv,excursion_mv"]
+    lines += [f"{r['edge']},{r['errors']},{r['access_ns']:.4f},{1e3 * r['split_v']:.2f},{1e3 * r['excursion_v']:.2f}"
+              for r in reads]
+    return "\n".join(lines) + "\n"
 
 
 def powerdown_figures(wave, schedule, vdd):
@@ -246,11 +284,27 @@ def powerdown_figures(wave, schedule, vdd):
 
 
 FIGURES = {"pattern": pattern_figures, "powerdown": powerdown_figures}
+# the same benches with every read on the bounded step, outside CI
+EVERY_READ = {"pattern_resolved": "pattern", "powerdown_resolved": "powerdown"}
+READ_TABLE = "reads.csv"
+
+
+def figures_of(bench, wave, vdd, folder):
+    if bench in FIGURES:
+        return FIGURES[bench](wave, SCHEDULES[bench](), vdd)
+    schedule = SCHEDULES[EVERY_READ[bench]]()
+    ci_reads = {access.edge for access in schedule.resolved_reads()}
+    schedule.resolved = None
+    figures, reads = every_read_figures(wave, schedule, vdd, ci_reads)
+    with open(os.path.join(folder, READ_TABLE), "w") as handle:
+        handle.write(read_table(reads))
+    return figures
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        sys.stderr.write("usage: python3 -m wursense.measure {pattern|powerdown} [WAVEFORMS]\n")
+    if len(argv) not in (2, 3) or argv[1] not in set(FIGURES) | set(EVERY_READ):
+        sys.stderr.write("usage: python3 -m wursense.measure {pattern|powerdown|pattern_resolved|powerdown_resolved} "
+                         "[WAVEFORMS]\n")
         return 2
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waveforms.dat")
@@ -260,7 +314,7 @@ def main(argv):
         sys.stderr.write("SIGNOFF_VDD is not set to a number\n")
         return 2
     try:
-        figures = FIGURES[bench](by_trace(read(path)), SCHEDULES[bench](), vdd)
+        figures = figures_of(bench, by_trace(read(path)), vdd, os.path.dirname(os.path.abspath(path)))
     except (WaveformError, MeasureError) as error:
         sys.stderr.write(f"{bench}: {error}\n")
         return 1

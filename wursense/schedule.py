@@ -66,7 +66,12 @@ def pattern():
         accesses.append(Access(33 + word, True, word, ~checkerboard(word) & 0xFFFF))
         accesses.append(Access(49 + word, False, word, ~checkerboard(word) & 0xFFFF))
     accesses.sort(key=lambda access: access.edge)
-    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS)
+    # Rows 0 and 15 in both polarities, which include the first read of each pattern, the read that
+    # holds every bit of Q (49) and the last read, and three reads of 0x5555 after 0xAAAA with another
+    # access to follow, the slowest by up to 17 ps at ss_cold. A run with every read resolved showed
+    # that these set the sense figures at every locked corner (make resolved); the other reads count
+    # wrong bits only.
+    return Schedule("pattern", edges, accesses, edges[-1] + PERIOD_NS, resolved=(17, 19, 32, 49, 54, 56, 64))
 
 
 POWERDOWN_WORD = 5
