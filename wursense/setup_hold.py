@@ -1,16 +1,20 @@
 """Setup and hold of the macro's inputs, found by bisection on the whole macro.
 
 One ngspice session a corner loads the macro once, and every step alters the input sources and
-simulates the same 25 clock edges again. Each search moves the change of one input against its edge of
-CLK, and every search of the schedule moves in the same step, because each has its own cycles and
-words. Python judges each step from the waveforms and logs what it saw, so that the whole search can
-be checked again from the log alone.
+simulates the same 40 clock edges again. Each search moves the change of one input, or of all four
+address bits at once, against its edge of CLK, and every search of the schedule moves in the same
+step, because each has its own cycles and words. Python judges each step from the waveforms and logs
+what it saw, so that the whole search can be checked again from the log alone. A last step puts every
+search at the code it ended on and logs the access time of the read whose address is at its setup,
+beside that of a read whose inputs changed well ahead of its edge.
 
     python3 -m wursense.setup_hold                   the command bench (signoff sets $SIGNOFF_*)
     python3 -m wursense.setup_hold table DIR ...     one table from the steps.log in each DIR
 """
 
 import argparse
+import bisect
+import math
 import os
 import re
 import subprocess
@@ -19,8 +23,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wursense import cpu
-from wursense.measure import SAMPLE_BEFORE_EDGE_NS
-from wursense.schedule import BITS, PERIOD_NS
+from wursense.measure import MAX_STEP_S, SAMPLE_BEFORE_EDGE_NS
+from wursense.schedule import BITS, PERIOD_NS, WORDS
 from wursense.stimulus import EDGE_NS
 from wursense.waveform import WaveformError, read
 
@@ -29,7 +33,7 @@ MACRO_FILES = (ROOT / "cells" / "sram16x16.spice", ROOT / "cells" / "array.spice
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
 FIRST_EDGE_NS = 5.0
-EDGES = 25
+EDGES = 40
 PD_PRELUDE_NS = 0.5
 RESET_RELEASE_NS = 1.0
 # Inputs take the next edge's levels as CLK falls, where a hold search's input also returns: one
@@ -39,35 +43,53 @@ READY_SAMPLE_NS = 2.5
 END_AFTER_LAST_EDGE_NS = 2.5
 # The solver stepped 50 to 65 ps where the input latches and the sequencer's flops close, and with
 # the step held to 10 ps there the searches' ends moved by more than a code (design notes). A source
-# of breakpoints alone holds it around every edge that a search moves an input against.
+# of breakpoints alone holds it around every edge that a search moves an input against, and around
+# the reference read of the access step. The window starts before the earliest change of a bracket
+# (0.96 ns ahead of the edge), so that the change's crossing at the pin is resolved as well.
 TICK_NS = 0.01
-TICK_WINDOW_NS = (-0.3, 0.8)
+TICK_WINDOW_NS = (-1.0, 0.8)
+# The access step ticks on until Q has settled: the pattern bench's reads take 1.1 to 2.5 ns from
+# CLK to Q, and a read whose address is at its setup takes longer.
+ACCESS_TICK_END_NS = 4.0
+# ngspice refuses an alter of 1000 values or more with a bare note, "alter: too many args", and runs
+# the old source on, so the access step's ticks go on two sources of their own and every alter is
+# counted.
+ALTER_VALUES = 990
 HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
+# an access fails on any other wordline above this
+WORDLINE_LIMIT_V = 0.3
 
 RESOLUTION_NS = 0.02
 CODES = 64
-# Lower end of each bracket, which must fail; CODES codes above it must pass. A 160 ps search at
-# ss_cold and ff_hot put the latched inputs' setup at -0.36 to -0.13 ns and their hold at 0.30 to
-# 0.53 ns, and PD's at -0.02 to 0.26 ns and 0 to 0.17 ns, each well inside its bracket.
-LOW_NS = {("A", "setup"): -0.96, ("D", "setup"): -0.96, ("EN", "setup"): -0.96, ("WE", "setup"): -0.96,
-          ("A", "hold"): -0.32, ("D", "hold"): -0.32, ("EN", "hold"): -0.32, ("WE", "hold"): -0.32,
+# Lower end of each bracket, which must fail; CODES codes above it must pass. Without the hold delays
+# the make timing run of 11eca80 put the latched inputs' setup at -0.43 to -0.14 ns and their hold at
+# 0.20 to 0.52 ns, and PD's at 0.10 to 0.19 ns and 0.02 to 0.03 ns. The delays, 0.25 to 0.71 ns on
+# the kit's cell netlists, move the latched inputs' setup later and their hold earlier by as much, and
+# their brackets moved with them, the setup's by 0.64 ns and the hold's by 0.32 ns.
+LOW_NS = {("A", "setup"): -0.32, ("D", "setup"): -0.32, ("EN", "setup"): -0.32, ("WE", "setup"): -0.32,
+          ("A", "hold"): -0.64, ("D", "hold"): -0.64, ("EN", "hold"): -0.64, ("WE", "hold"): -0.64,
           ("PD", "setup"): -0.64, ("PD", "hold"): -0.64}
 
 # Data words, each eight bits from every other and sixteen from its complement. The words that a
-# search reads differ from every word that Q can hold before it, whichever searches failed.
+# search reads differ from every word that Q can hold before it, whichever searches failed. STRAY,
+# which the address setup search writes, is eight bits from each of them, so that a write that strays
+# into any other word changes it.
 R0, R1, S0, S1, U0, U1, W0, W1 = 0x0F0F, 0xF0F0, 0x00FF, 0xFF00, 0x3333, 0xCCCC, 0x5555, 0xAAAA
+STRAY = 0x6996
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 DECK = "setup_hold.sp"
 STEP_LOG = "steps.log"
 SESSION_LOG = "ngspice.log"
 DONE = "@@setup_hold_done"
-NGSPICE_TROUBLE = re.compile(r"error|failed|not available|no such|too small|singular|transient op|abort",
+NGSPICE_TROUBLE = re.compile(r"error|failed|not available|no such|too small|too many|singular|transient op|abort",
                              re.IGNORECASE)
 
 INPUTS = ("A", "D", "EN", "WE", "PD")
 SIGNALS = ["EN", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)] + ["PD"]
+ACCESS_SEARCH = "a_setup_read"
+ACCESS_TICKS = ("VTICKSETUP", "VTICKREFERENCE")
 
 
 class SetupHoldError(Exception):
@@ -91,28 +113,34 @@ def bits_text(word):
 @dataclass
 class Check:
     """What one step must show at an edge. Q is sampled before the next edge and holds a given word,
-    one bit of it, or the word of the edge before. READY is sampled shortly after one or two edges."""
+    one bit of it, or the word of the edge before. READY is sampled shortly after one or two edges.
+    wl holds every wordline but the address's below WORDLINE_LIMIT_V through the cycle, and word reads
+    an address back, against a given word or against Q after the read at a reference edge."""
     kind: str
     edge: int
     word: int = 0
     bit: int = None
     intended: str = ""
     failing: str = ""
+    address: int = None
+    reference: int = None
 
     def label(self):
+        if self.kind in ("wl", "word"):
+            return f"{self.kind}@{self.edge}.{self.address}"
         suffix = f".{self.bit}" if self.bit is not None else ""
         return f"{self.kind}@{self.edge}{suffix}"
 
 
 @dataclass
 class Search:
-    """One input's change moved against one edge; a larger offset is the safer side for both kinds."""
+    """The change of one or more pins moved against one edge; moves gives each pin's other level, the
+    one it holds before a setup's change or takes at a hold's. A larger offset is the safer side."""
     name: str
     input: str
     kind: str
     edge: int
-    signal: str
-    other: int
+    moves: dict
     checks: list
 
     @property
@@ -129,6 +157,7 @@ class Schedule:
     presets: dict
     searches: list
     ready_edges: tuple = ()
+    reference_edge: int = None
 
 
 def access(enable=0, write=0, address=None, data=None, power_down=0):
@@ -139,13 +168,19 @@ def access(enable=0, write=0, address=None, data=None, power_down=0):
     return levels
 
 
+def address_pins(address):
+    return {f"A{bit}": (address >> bit) & 1 for bit in range(4)}
+
+
 def build():
-    """The 25 edges, the words preset in the array and the searches that move inputs against them.
+    """The 40 edges, the words preset in the array and the searches that move inputs against them.
 
     Q is cleared by the reset and by the short power-down, and the searches that must see Q hold
-    follow the reset. Address searches flip one bit, A3 in the writes and A0 in the reads, upward in
-    one search of each kind and downward in the other, so that the only wrong word is the one read
-    back.
+    follow the reset. The address setup searches come from the complement of their address, so that
+    with the hold delays the decoder can pass through any other word; the hold searches flip A0 back.
+    Every address search fails on another wordline above WORDLINE_LIMIT_V. The address setup write
+    comes after every other search's read, and all 16 words are read back after it, each against its
+    preset or against its last read where another search may have written it.
     """
     presets = {}
     levels = [access() for _ in range(EDGES)]
@@ -160,22 +195,23 @@ def build():
     def word(edge, value):
         return Check("q", edge, value)
 
+    def wordlines(edge, address):
+        return Check("wl", edge, address=address)
+
     # PD released against the wake edge after reset
-    searches.append(Search("pd_setup_fall", "PD", "setup", 0, "PD", 1,
+    searches.append(Search("pd_setup_fall", "PD", "setup", 0, {"PD": 1},
                            [Check("ready", 0, intended="11", failing="01")]))
 
     # enable at edges without an access, then write enable at writes
     presets.update({6: R0, 7: S0, 10: U0, 11: W0})
     levels[2] = access(0, 0, 6)
-    searches.append(Search("en_setup_idle", "EN", "setup", 2, "EN", 1, [Check("same", 2)]))
+    searches.append(Search("en_setup_idle", "EN", "setup", 2, {"EN": 1}, [Check("same", 2)]))
     levels[3] = access(0, 0, 7)
-    searches.append(Search("en_hold_idle", "EN", "hold", 3, "EN", 1, [Check("same", 3)]))
+    searches.append(Search("en_hold_idle", "EN", "hold", 3, {"EN": 1}, [Check("same", 3)]))
     write(4, 10, U1)
-    searches.append(Search("we_setup_write", "WE", "setup", 4, "WE", 0,
-                           [Check("same", 4), word(6, U1)]))
+    searches.append(Search("we_setup_write", "WE", "setup", 4, {"WE": 0}, [Check("same", 4), word(6, U1)]))
     write(5, 11, W1)
-    searches.append(Search("we_hold_write", "WE", "hold", 5, "WE", 0,
-                           [Check("same", 5), word(7, W1)]))
+    searches.append(Search("we_hold_write", "WE", "hold", 5, {"WE": 0}, [Check("same", 5), word(7, W1)]))
     read(6, 10)
     read(7, 11)
 
@@ -185,50 +221,66 @@ def build():
     read(9, 12)
     for bit in range(BITS):
         kind = "setup" if bit % 4 < 2 else "hold"
-        searches.append(Search(f"d{bit}_{kind}", "D", kind, 8, f"D{bit}", 1 - ((R1 >> bit) & 1),
+        searches.append(Search(f"d{bit}_{kind}", "D", kind, 8, {f"D{bit}": 1 - ((R1 >> bit) & 1)},
                                [Check("q", 9, R1, bit=bit)]))
 
     # enable at reads, then write enable at reads
     presets.update({13: S1, 14: U0, 15: W0})
     read(10, 13)
-    searches.append(Search("en_setup_access", "EN", "setup", 10, "EN", 0, [word(10, S1)]))
+    searches.append(Search("en_setup_access", "EN", "setup", 10, {"EN": 0}, [word(10, S1)]))
     read(11, 7)
-    searches.append(Search("en_hold_access", "EN", "hold", 11, "EN", 0, [word(11, S0)]))
+    searches.append(Search("en_hold_access", "EN", "hold", 11, {"EN": 0}, [word(11, S0)]))
     read(12, 14, U1)
-    searches.append(Search("we_setup_read", "WE", "setup", 12, "WE", 1,
-                           [word(12, U0), word(14, U0)]))
+    searches.append(Search("we_setup_read", "WE", "setup", 12, {"WE": 1}, [word(12, U0), word(14, U0)]))
     read(13, 15, W1)
-    searches.append(Search("we_hold_read", "WE", "hold", 13, "WE", 1,
-                           [word(13, W0), word(15, W0)]))
+    searches.append(Search("we_hold_read", "WE", "hold", 13, {"WE": 1}, [word(13, W0), word(15, W0)]))
     read(14, 14)
     read(15, 15)
 
-    # address at writes, read back from the word that differs in A3
-    presets.update({0: R0, 8: R0, 1: S0, 9: S0})
-    write(16, 8, R1)
-    read(17, 0)
-    searches.append(Search("a_setup_write", "A", "setup", 16, "A3", 0, [word(17, R0)]))
-    write(18, 9, S1)
-    read(19, 1)
-    searches.append(Search("a_hold_write", "A", "hold", 18, "A3", 0, [word(19, S0)]))
+    # address at a write, read back from the word that A0 returns to, from which the setup read comes
+    write(16, 12, U1)
+    read(17, 13)
+    searches.append(Search("a_hold_write", "A", "hold", 16, {"A0": 1}, [word(17, S1), wordlines(16, 12)]))
+    presets[2] = S0
+    read(18, 2)
+    searches.append(Search(ACCESS_SEARCH, "A", "setup", 18, address_pins(13), [word(18, S0), wordlines(18, 2)]))
 
-    # address at reads, on the edges that PD moves against around a short power-down
-    presets.update({2: U1, 3: U0, 4: R0, 5: R1})
-    read(20, 2)
-    searches.append(Search("a_setup_read", "A", "setup", 20, "A0", 1, [word(20, U1)]))
-    for edge in (20, 21, 24):
+    # address at a read, on the edges that PD moves against around a short power-down
+    presets.update({4: R0, 5: R1})
+    read(19, 4)
+    searches.append(Search("a_hold_read", "A", "hold", 19, {"A0": 1}, [word(19, R0), wordlines(19, 4)]))
+    for edge in (19, 20, EDGES - 1):
         levels[edge]["PD"] = 1
-    searches.append(Search("pd_setup_rise", "PD", "setup", 20, "PD", 0,
-                           [Check("ready", 20, intended="0", failing="1")]))
-    searches.append(Search("pd_hold_fall", "PD", "hold", 21, "PD", 0,
-                           [Check("ready", 21, intended="01", failing="11")]))
-    read(23, 4)
-    searches.append(Search("a_hold_read", "A", "hold", 23, "A0", 1, [word(23, R0)]))
-    searches.append(Search("pd_hold_rise", "PD", "hold", 23, "PD", 1,
-                           [Check("ready", 23, intended="10", failing="00")]))
+    searches.append(Search("pd_setup_rise", "PD", "setup", 19, {"PD": 0},
+                           [Check("ready", 19, intended="0", failing="1")]))
+    searches.append(Search("pd_hold_fall", "PD", "hold", 20, {"PD": 0},
+                           [Check("ready", 20, intended="01", failing="11")]))
 
-    # READY high from the wake-up to the power-down
-    return Schedule(levels, presets, searches, ready_edges=tuple(range(1, 20)))
+    # address at the first write after the wake-up, from its complement, then every word read back; the
+    # read of 2 after 13 repeats the setup read's word and Q with its inputs well ahead, the access
+    # step's reference
+    presets.update({0: S1, 1: U0, 3: W1, 8: R1, 9: W0})
+    write(22, 12, STRAY)
+    last_read = {10: 6, 11: 7, 13: 17, 14: 14, 15: 15}
+    checks = [wordlines(22, 12)]
+    order = (12, 0, 1, 3, 4, 5, 6, 7, 8, 9, 10, 11, 13, 2, 14, 15)
+    for edge, address in enumerate(order, 23):
+        read(edge, address)
+        if address == 12:
+            checks.append(Check("word", edge, STRAY, address=address))
+        elif address in last_read:
+            checks.append(Check("word", edge, address=address, reference=last_read[address]))
+        else:
+            checks.append(Check("word", edge, presets[address], address=address))
+    searches.append(Search("a_setup_write", "A", "setup", 22, address_pins(3), checks))
+
+    # READY dropped by PD after the last read-back
+    searches.append(Search("pd_hold_rise", "PD", "hold", EDGES - 2, {"PD": 1},
+                           [Check("ready", EDGES - 2, intended="10", failing="00")]))
+
+    # READY high from the wake-up to the power-down, and from the second wake-up to the last read-back
+    return Schedule(levels, presets, searches, ready_edges=tuple(range(1, 19)) + tuple(range(22, EDGES - 2)),
+                    reference_edge=23 + order.index(2))
 
 
 def transitions(schedule, signal, codes):
@@ -238,7 +290,13 @@ def transitions(schedule, signal, codes):
     does not care. A setup search puts its other level there and the edge's own at its offset before
     the edge; a hold search puts its other level at its offset after the edge.
     """
-    moves = {search.edge: search for search in schedule.searches if search.signal == signal}
+    moves = {}
+    for search in schedule.searches:
+        if signal in search.moves:
+            if search.edge in moves:
+                raise SetupHoldError(f"{moves[search.edge].name} and {search.name} both move {signal} at edge "
+                                     f"{search.edge}")
+            moves[search.edge] = search
     changes = [(0.0, 0)]
     for edge in range(EDGES):
         start = PD_PRELUDE_NS if edge == 0 else edge_ns(edge - 1) + CHANGE_NS
@@ -246,13 +304,15 @@ def transitions(schedule, signal, codes):
         if level is None:
             level = changes[-1][1]
         search = moves.get(edge)
+        if search and search.moves[signal] == level:
+            raise SetupHoldError(f"{search.name} does not move {signal}: its other level is the edge's own")
         offset = search.offset_ns(codes[search.name]) if search else None
         if search and search.kind == "setup":
-            changes += [(start, search.other), (edge_ns(edge) - offset, level)]
+            changes += [(start, search.moves[signal]), (edge_ns(edge) - offset, level)]
         else:
             changes.append((start, level))
         if search and search.kind == "hold":
-            changes.append((edge_ns(edge) + offset, search.other))
+            changes.append((edge_ns(edge) + offset, search.moves[signal]))
     if any(later[0] < earlier[0] for earlier, later in zip(changes, changes[1:])):
         raise SetupHoldError(f"the changes of {signal} are out of order: {changes}")
     return changes
@@ -285,9 +345,16 @@ def source_lines(schedule, codes, vdd):
     return lines
 
 
+def alter_line(source, points):
+    if len(points.split()) > ALTER_VALUES:
+        raise SetupHoldError(f"the alter of {source} holds {len(points.split())} values, over the "
+                             f"{ALTER_VALUES} that ngspice takes")
+    return f"alter @{source.lower()}[pwl] = [ {points} ]"
+
+
 def alter_lines(schedule, codes, vdd):
-    moved = {search.signal for search in schedule.searches}
-    return [f"alter @v{signal.lower()}[pwl] = [ {pwl(transitions(schedule, signal, codes), vdd, signal)} ]"
+    moved = {signal for search in schedule.searches for signal in search.moves}
+    return [alter_line(f"V{signal}", pwl(transitions(schedule, signal, codes), vdd, signal))
             for signal in SIGNALS if signal in moved]
 
 
@@ -334,12 +401,30 @@ def preset_lines(schedule, vdd):
     return lines
 
 
+def ticked_edges(schedule):
+    return sorted({search.edge for search in schedule.searches} | {schedule.reference_edge})
+
+
 def tick_line(schedule):
     low, high = TICK_WINDOW_NS
     count = round((high - low) / TICK_NS)
     times = [round(edge_ns(edge) + low + step * TICK_NS, 6)
-             for edge in sorted({search.edge for search in schedule.searches}) for step in range(count + 1)]
+             for edge in ticked_edges(schedule) for step in range(count + 1)]
     return "VTICK tick 0 pwl(0n 0 " + " ".join(f"{time:g}n 0" for time in times) + ")"
+
+
+def access_edges(schedule):
+    return next(search.edge for search in schedule.searches if search.name == ACCESS_SEARCH), schedule.reference_edge
+
+
+def access_tick_lines(schedule):
+    """Alters that carry the ticks of the two measured reads on from TICK_WINDOW_NS to ACCESS_TICK_END_NS."""
+    count = round((ACCESS_TICK_END_NS - TICK_WINDOW_NS[1]) / TICK_NS)
+    lines = []
+    for source, edge in zip(ACCESS_TICKS, access_edges(schedule)):
+        times = [round(edge_ns(edge) + TICK_WINDOW_NS[1] + step * TICK_NS, 6) for step in range(1, count + 1)]
+        lines.append(alter_line(source, "0n 0 " + " ".join(f"{time:g}n 0" for time in times)))
+    return lines
 
 
 def deck_text(schedule, codes, header, netlist, vdd):
@@ -348,6 +433,7 @@ def deck_text(schedule, codes, header, netlist, vdd):
     lines += ["", "VSUP vsup 0 {vdd}", "RSUP vsup vdd 0.5", "VDRV vdrv 0 {vdd}", ""]
     lines += source_lines(schedule, codes, vdd)
     lines.append(tick_line(schedule))
+    lines += [f"{source} {source.lower()} 0 pwl(0n 0 1n 0)" for source in ACCESS_TICKS]
     lines += ["", "XDUT clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15",
               "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd wake0 wake1 rst_n ready vdd 0 sram16x16"]
     lines += fixture_lines()
@@ -356,11 +442,12 @@ def deck_text(schedule, codes, header, netlist, vdd):
     return "\n".join(lines)
 
 
-TRACES = ["clk", "ready"] + [f"q{bit}" for bit in range(BITS)] + [signal.lower() for signal in SIGNALS]
+TRACES = (["clk", "ready"] + [f"q{bit}" for bit in range(BITS)] + [signal.lower() for signal in SIGNALS]
+          + [f"xdut.wl{word}" for word in range(WORDS)])
 
 
-def step_commands(schedule, codes, vdd, index):
-    return alter_lines(schedule, codes, vdd) + [
+def step_commands(schedule, codes, vdd, index, extra=()):
+    return alter_lines(schedule, codes, vdd) + list(extra) + [
         f"tran 0.2n {end_ns():g}n 0 1n",
         f"wrdata step{index}.dat {' '.join(f'v({trace})' for trace in TRACES)}",
         "destroy all",
@@ -454,6 +541,25 @@ def ready_text(wave, edge, count, vdd):
                    for index in range(edge, edge + count))
 
 
+def peak(wave, name, start, stop):
+    """Largest value of a trace over [start, stop] s, on its own samples and both ends."""
+    values = wave.trace(name)
+    largest = max(wave.value(name, start), wave.value(name, stop))
+    for index in range(bisect.bisect_right(wave.time, start), len(wave.time)):
+        if wave.time[index] >= stop:
+            break
+        largest = max(largest, values[index])
+    return largest
+
+
+def wordline_token(check, wave):
+    """The highest wordline but the address's from its edge to the next, as LIMIT/WORD:PEAK in volts."""
+    start, stop = edge_ns(check.edge) * 1e-9, min(edge_ns(check.edge + 1), end_ns()) * 1e-9
+    peaks = {word: peak(wave, f"v(xdut.wl{word})", start, stop) for word in range(WORDS) if word != check.address}
+    highest = max(peaks, key=peaks.get)
+    return f"{check.label()}={WORDLINE_LIMIT_V:.3f}/{highest}:{peaks[highest]:.3f}"
+
+
 def tokens(search, wave, vdd):
     """The search's checks as NAME=EXPECTED/SEEN, with INTENDED|FAILING for READY."""
     found = []
@@ -469,25 +575,63 @@ def tokens(search, wave, vdd):
         elif check.kind == "ready":
             seen = ready_text(wave, check.edge, len(check.intended), vdd)
             found.append(f"{check.label()}={check.intended}|{check.failing}/{seen}")
+        elif check.kind == "wl":
+            found.append(wordline_token(check, wave))
+        elif check.kind == "word":
+            expected = bits_text(check.word) if check.reference is None else q_text(wave, check.reference, vdd)
+            found.append(f"{check.label()}={expected}/{q_text(wave, check.edge, vdd)}")
         else:
             raise SetupHoldError(f"{search.name} has a check of unknown kind {check.kind}")
     return found
 
 
 def pin_offset_ns(search, wave, vdd, code):
-    """The input's change at its pin against CLK at its pin, both at half VDD, larger on the safe side."""
+    """The change of the search's pins against CLK at the pins, all at half VDD, larger on the safe side;
+    of several pins the latest to change before a setup's edge, and the first to change after a hold's."""
     edge = edge_ns(search.edge)
     clock = wave.crossing("v(clk)", vdd / 2, True, (edge - 1) * 1e-9, (edge + 1) * 1e-9)
     if clock is None:
         raise SetupHoldError(f"{search.name}: no rising CLK at the pin near {edge:g} ns")
     offset = search.offset_ns(code)
     change = edge - offset if search.kind == "setup" else edge + offset
-    rising = search.other == (0 if search.kind == "setup" else 1)
-    moment = wave.crossing(f"v({search.signal.lower()})", vdd / 2, rising, (change - 0.5) * 1e-9,
-                           (change + 1.0) * 1e-9)
-    if moment is None:
-        raise SetupHoldError(f"{search.name}: {search.signal} does not change at its pin near {change:g} ns")
-    return (clock - moment if search.kind == "setup" else moment - clock) * 1e9
+    offsets = []
+    for signal, other in search.moves.items():
+        rising = other == (0 if search.kind == "setup" else 1)
+        moment = wave.crossing(f"v({signal.lower()})", vdd / 2, rising, (change - 0.5) * 1e-9, (change + 1.0) * 1e-9)
+        if moment is None:
+            raise SetupHoldError(f"{search.name}: {signal} does not change at its pin near {change:g} ns")
+        offsets.append((clock - moment if search.kind == "setup" else moment - clock) * 1e9)
+    return min(offsets)
+
+
+def read_access_ns(wave, edge, vdd):
+    """CLK rising at the pin to the last bit of Q that toggles in the read, both at half VDD. The solver
+    step across each of these crossings must be no longer than MAX_STEP_S."""
+    nominal = edge_ns(edge)
+    clock = wave.crossing("v(clk)", vdd / 2, True, (nominal - 1) * 1e-9, (nominal + 1) * 1e-9)
+    if clock is None:
+        raise SetupHoldError(f"no rising CLK at the pin near {nominal:g} ns")
+    sample = q_sample_ns(edge) * 1e-9
+    before = [level(wave.value(f"v(q{bit})", clock), vdd) for bit in range(BITS)]
+    after = [level(wave.value(f"v(q{bit})", sample), vdd) for bit in range(BITS)]
+    if "x" in before + after:
+        raise SetupHoldError(f"Q is between its rails at the edge or before the next one, read at edge {edge}")
+    crossings = {"CLK": clock}
+    for bit in range(BITS):
+        if before[bit] == after[bit]:
+            continue
+        moment = wave.crossing(f"v(q{bit})", vdd / 2, after[bit] == "1", clock, sample)
+        if moment is None:
+            raise SetupHoldError(f"Q{bit} changes without crossing half VDD in the read at edge {edge}")
+        crossings[f"Q{bit}"] = moment
+    if len(crossings) == 1:
+        raise SetupHoldError(f"no bit of Q toggles in the read at edge {edge}")
+    for what, moment in crossings.items():
+        span = wave.span(moment)
+        if span > MAX_STEP_S:
+            raise SetupHoldError(f"the read at edge {edge} is not resolved: a {1e12 * span:.0f} ps solver step "
+                                 f"across {what} at {moment * 1e9:.4f} ns")
+    return (max(crossings.values()) - clock) * 1e9
 
 
 def ready_sane(schedule, wave, vdd):
@@ -499,9 +643,40 @@ def ready_sane(schedule, wave, vdd):
 
 # verdicts
 
+CHECK = re.compile(r"(q|same|ready)@(\d+)(?:\.(\d+))?=([01x|]+)/([01x]+)")
+WORDLINES = re.compile(r"wl@(\d+)\.(\d+)=(\d+\.\d+)/(\d+):(-?\d+\.\d+)")
+READ_BACK = re.compile(r"word@(\d+)\.(\d+)=([01x]{16})/([01x]{16})")
+
+
+def wordline_verdict(token):
+    match = WORDLINES.fullmatch(token)
+    if not match:
+        raise SetupHoldError(f"not a wordline check: {token!r}")
+    address, highest, limit, peak_v = int(match.group(2)), int(match.group(4)), float(match.group(3)), \
+        float(match.group(5))
+    if address >= WORDS or highest >= WORDS or highest == address or abs(limit - WORDLINE_LIMIT_V) > 1e-9:
+        raise SetupHoldError(f"not a wordline check: {token!r}")
+    return "fail" if peak_v > limit else "pass"
+
+
+def read_back_verdict(token):
+    """A word read back against what it held before; a reference read between the rails can't be judged."""
+    match = READ_BACK.fullmatch(token)
+    if not match or int(match.group(2)) >= WORDS:
+        raise SetupHoldError(f"not a read-back check: {token!r}")
+    expected, seen = match.group(3), match.group(4)
+    if "x" in expected:
+        return "error"
+    return "pass" if seen == expected else "fail"
+
+
 def token_verdict(token):
     """pass, fail or error for one NAME=EXPECTED/SEEN token."""
-    match = re.fullmatch(r"(q|same|ready)@(\d+)(?:\.(\d+))?=([01x|]+)/([01x]+)", token)
+    if token.startswith("wl@"):
+        return wordline_verdict(token)
+    if token.startswith("word@"):
+        return read_back_verdict(token)
+    match = CHECK.fullmatch(token)
     if not match:
         raise SetupHoldError(f"not a check: {token!r}")
     kind, expected, seen = match.group(1), match.group(4), match.group(5)
@@ -544,6 +719,10 @@ def step_line(index, search, code, pin_ns, found):
             f"{verdict(found)} {' '.join(found)}")
 
 
+def access_line(name, code, at_setup_ns, reference_ns):
+    return f"access {name} {code} at_setup_ns {at_setup_ns:.4f} reference_ns {reference_ns:.4f}"
+
+
 @dataclass
 class Declared:
     name: str
@@ -551,6 +730,7 @@ class Declared:
     kind: str
     low_ns: float
     steps: list = field(default_factory=list)
+    labels: list = None
 
 
 @dataclass
@@ -559,6 +739,15 @@ class Result:
     code: int
     pin_ns: float
     failing_pin_ns: float
+
+
+@dataclass
+class Access:
+    """CLK to Q of the read whose address is at its setup, and of the reference read, in the same step."""
+    name: str
+    code: int
+    at_setup_ns: float
+    reference_ns: float
 
 
 def midpoint_steps():
@@ -594,8 +783,26 @@ def parse_search(line, number, declared):
         raise SetupHoldError(f"{STEP_LOG} line {number} is not understood: {line!r}") from None
 
 
+def check_labels(search, found, number):
+    """Every step of a search carries the checks of its first; an address search checks the wordlines,
+    and a read-back covers every word once."""
+    labels = [token.partition("=")[0] for token in found]
+    if search.labels is not None:
+        if labels != search.labels:
+            raise SetupHoldError(f"{STEP_LOG} line {number}: the checks of {search.name} differ from its first step's")
+        return
+    if len(set(labels)) != len(labels):
+        raise SetupHoldError(f"{STEP_LOG} line {number}: {search.name} repeats a check")
+    if search.input == "A" and sum(label.startswith("wl@") for label in labels) != 1:
+        raise SetupHoldError(f"{STEP_LOG} line {number}: {search.name} does not check the wordlines once")
+    words = [label.rpartition(".")[2] for label in labels if label.startswith("word@")]
+    if words and sorted(words, key=int) != [str(word) for word in range(WORDS)]:
+        raise SetupHoldError(f"{STEP_LOG} line {number}: {search.name} does not read back every word once")
+    search.labels = labels
+
+
 def parse_step(line, number, declared):
-    """Adds one step to its search after checking its code, offset and verdict."""
+    """Adds one step to its search after checking its code, offset, checks and verdict."""
     words = line.split()
     if len(words) < 8 or words[0] != "step" or words[2] not in declared:
         raise SetupHoldError(f"{STEP_LOG} line {number} is not a step: {line!r}")
@@ -608,6 +815,7 @@ def parse_step(line, number, declared):
         raise SetupHoldError(f"{STEP_LOG} line {number}: step {index} of {search.name} is out of order")
     if not 0 <= code <= CODES or abs(source_ns - (search.low_ns + code * RESOLUTION_NS)) > 1e-4:
         raise SetupHoldError(f"{STEP_LOG} line {number}: {source_ns} ns is not code {code} of {search.name}")
+    check_labels(search, words[7:], number)
     found = verdict(words[7:])
     if found != words[6]:
         raise SetupHoldError(f"{STEP_LOG} line {number}: the checks give {found}, the line says {words[6]}")
@@ -617,7 +825,21 @@ def parse_step(line, number, declared):
     search.steps.append((code, found == "pass", pin_ns))
 
 
-def bisect(search):
+def parse_access(line, number, declared):
+    words = line.split()
+    if len(words) != 7 or words[0] != "access" or words[3] != "at_setup_ns" or words[5] != "reference_ns" \
+            or words[1] != ACCESS_SEARCH or words[1] not in declared:
+        raise SetupHoldError(f"{STEP_LOG} line {number} is not the access line: {line!r}")
+    try:
+        found = Access(words[1], int(words[2]), float(words[4]), float(words[6]))
+    except ValueError:
+        raise SetupHoldError(f"{STEP_LOG} line {number} is not understood: {line!r}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (found.at_setup_ns, found.reference_ns)):
+        raise SetupHoldError(f"{STEP_LOG} line {number}: an access time is not a positive number: {line!r}")
+    return found
+
+
+def bisect_search(search):
     """The search's result after checking its bracket ends and that every step took the midpoint."""
     record = search.steps
     if len(record) < 2:
@@ -644,7 +866,8 @@ def bisect(search):
 
 
 def check_log(text):
-    """Corner, supply and the result of every search, from a step log whose every line is checked."""
+    """Corner, supply, the result of every search and the access line, from a step log whose every line
+    is checked."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise SetupHoldError(f"{STEP_LOG} is empty")
@@ -657,13 +880,26 @@ def check_log(text):
         number += 1
     if not declared:
         raise SetupHoldError(f"{STEP_LOG} declares no search")
+    found = None
     for number, line in enumerate(lines[number - 1:], number):
-        parse_step(line, number, declared)
-    return corner, vdd, {name: bisect(search) for name, search in declared.items()}
+        if found is not None:
+            raise SetupHoldError(f"{STEP_LOG} line {number} follows the access line: {line!r}")
+        if line.startswith("access "):
+            found = parse_access(line, number, declared)
+        else:
+            parse_step(line, number, declared)
+    results = {name: bisect_search(search) for name, search in declared.items()}
+    if found is None:
+        raise SetupHoldError(f"{STEP_LOG} has no access line")
+    if found.code != results[found.name].code:
+        raise SetupHoldError(f"the access line has {found.name} at code {found.code}, and its search ended on "
+                             f"code {results[found.name].code}")
+    return corner, vdd, results, found
 
 
-def figures(results):
-    """Each search's offset at its pins, the worst of each input and kind, and the largest hold."""
+def figures(results, access_found):
+    """Each search's offset at its pins, the worst of each input and kind, the largest hold and the
+    access times of the last step."""
     found = {f"{name}_ns": result.pin_ns for name, result in results.items()
              if result.search.input != "D"}
     for name in INPUTS:
@@ -674,6 +910,9 @@ def figures(results):
                 raise SetupHoldError(f"no {kind} search of {name} in the log")
             found[f"{name.lower()}_{kind}_ns"] = max(values)
     found["hold_largest_ns"] = max(found[f"{name.lower()}_hold_ns"] for name in INPUTS)
+    found["access_at_setup_ns"] = access_found.at_setup_ns
+    found["access_reference_ns"] = access_found.reference_ns
+    found["access_difference_ns"] = access_found.at_setup_ns - access_found.reference_ns
     return found
 
 
@@ -689,8 +928,8 @@ def environment(env):
         raise SetupHoldError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}") from None
 
 
-def simulate(session, schedule, codes, vdd, index, folder):
-    session.command(step_commands(schedule, codes, vdd, index))
+def simulate(session, schedule, codes, vdd, index, folder, extra=()):
+    session.command(step_commands(schedule, codes, vdd, index, extra))
     try:
         return read(folder / f"step{index}.dat")
     except WaveformError as error:
@@ -709,6 +948,17 @@ def judge(schedule, wave, codes, vdd, index):
                          found)
         lines.append(line)
     return lines
+
+
+def access_step(session, schedule, codes, vdd, index, folder):
+    """The access line from one more step with every search at its passing code, the measured reads on
+    the short step to their last bit of Q."""
+    wave = simulate(session, schedule, codes, vdd, index, folder, access_tick_lines(schedule))
+    failed = [line.split()[2] for line in judge(schedule, wave, codes, vdd, index) if line.split()[6] != "pass"]
+    if failed:
+        raise SetupHoldError(f"step {index}, every search at the code it ended on: {', '.join(failed)} did not pass")
+    at_setup, reference = (read_access_ns(wave, edge, vdd) for edge in access_edges(schedule))
+    return access_line(ACCESS_SEARCH, codes[ACCESS_SEARCH], at_setup, reference)
 
 
 def search_all(env):
@@ -744,6 +994,10 @@ def search_all(env):
                     for name in names:
                         bounds[name][outcomes[name] == "pass"] = step[name]
                 (folder / f"step{index}.dat").unlink()
+            index = 2 + midpoint_steps()
+            log.write(access_step(session, schedule, {name: bounds[name][1] for name in names}, vdd, index,
+                                  folder) + "\n")
+            (folder / f"step{index}.dat").unlink()
             session.close()
         except BaseException:
             session.kill()
@@ -753,14 +1007,17 @@ def search_all(env):
 
 # table
 
-ROWS = [(f"{name.lower()}_{kind}_ns", f"{name} {kind}, ns") for name in INPUTS for kind in ("setup", "hold")]
+ROWS = ([(f"{name.lower()}_{kind}_ns", f"{name} {kind}, ns") for name in INPUTS for kind in ("setup", "hold")]
+        + [("hold_largest_ns", "largest hold, ns"),
+           ("access_at_setup_ns", "read access, address at its setup, ns"),
+           ("access_reference_ns", "read access, inputs well ahead, ns")])
 
 
 def corner_run(folder):
     """The corner of one run folder and its figures, with the run's CPU minutes."""
     folder = Path(folder)
-    corner, _, results = check_log((folder / STEP_LOG).read_text())
-    found = figures(results)
+    corner, _, results, access_found = check_log((folder / STEP_LOG).read_text())
+    found = figures(results, access_found)
     found["cpu_minutes"] = float((folder / "cpu_seconds.txt").read_text()) / 60
     return corner, found
 
@@ -779,10 +1036,10 @@ def corner_runs(folders):
 
 
 def table_lines(columns, cpu=True):
-    """A markdown table of the inputs' setup and hold at each corner, and the CPU minutes."""
+    """A markdown table of the inputs' setup and hold and the access times at each corner, and the CPU minutes."""
     lines = ["| Input | " + " | ".join(corner for corner, _ in columns) + " |",
              "|---" * (len(columns) + 1) + "|"]
-    rows = ROWS + [("hold_largest_ns", "largest hold, ns")] + ([("cpu_minutes", "CPU minutes")] if cpu else [])
+    rows = ROWS + ([("cpu_minutes", "CPU minutes")] if cpu else [])
     for key, label in rows:
         cells = ["failed" if found is None else f"{found[key]:.3f}" for _, found in columns]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
@@ -810,8 +1067,8 @@ def main(argv):
         print("usage: python3 -m wursense.setup_hold [table FOLDER...]", file=sys.stderr)
         return 2
     try:
-        _, _, results = search_all(os.environ)
-        found = figures(results)
+        _, _, results, access_found = search_all(os.environ)
+        found = figures(results, access_found)
     except (SetupHoldError, OSError) as error:
         print(f"wursense.setup_hold: {error}", file=sys.stderr)
         return 1
