@@ -433,6 +433,19 @@ class Stimulus(unittest.TestCase):
             self.assertEqual((schedule.levels[edge - 1]["EN"], schedule.levels[edge - 1]["WE"]), (1, 0))
         self.assertFalse(any(item.edge == schedule.reference_edge for item in schedule.searches))
 
+    def test_presets_give_both_nodes_and_the_run_starts_from_them(self):
+        schedule = setup_hold.build()
+        lines = setup_hold.preset_lines(schedule, 1.8)
+        self.assertEqual(lines[0], ".ic")
+        self.assertEqual(len(lines), 1 + 16 * len(schedule.presets))
+        word, data = sorted(schedule.presets.items())[0]
+        self.assertEqual(lines[1], f"+ v(xdut.xarr.xc{word}_0.q)={1.8 * (data & 1):g} "
+                                   f"v(xdut.xarr.xc{word}_0.qb)={1.8 * (1 - (data & 1)):g}")
+        codes = {item.name: 0 for item in schedule.searches}
+        tran = [line for line in setup_hold.step_commands(schedule, codes, 1.8, 0) if line.startswith("tran ")]
+        self.assertEqual(len(tran), 1)
+        self.assertTrue(tran[0].endswith(" uic"))
+
     def test_ticks_cover_every_tested_edge_and_the_reference_read_only(self):
         schedule = setup_hold.build()
         words = setup_hold.tick_line(schedule).split()

@@ -36,6 +36,10 @@ FIRST_EDGE_NS = 5.0
 EDGES = 40
 PD_PRELUDE_NS = 0.5
 RESET_RELEASE_NS = 1.0
+# Each step starts from its initial conditions (uic), the preset cells and 0 V everywhere else, so the
+# macro powers up with RST_N low before the first edge. With the hold delays the operating point at
+# ff, 1.98 V and -40 C did not converge (true gmin stepping ended with the bench's clock buffer at
+# mid-rail), and ngspice's fallback, a transient operating point, drops the .ic presets.
 # Inputs take the next edge's levels as CLK falls, where a hold search's input also returns: one
 # burst of activity a cycle costs the solver fewer steps than two.
 CHANGE_NS = PERIOD_NS / 2
@@ -393,11 +397,13 @@ def fixture_lines():
 
 
 def preset_lines(schedule, vdd):
-    """Initial conditions on the cells' Q nodes; .nodeset let the operating point lose them."""
+    """Initial conditions on both nodes of every preset cell; .nodeset let the operating point lose them."""
     lines = [".ic"]
     for word, data in sorted(schedule.presets.items()):
         for column in range(BITS):
-            lines.append(f"+ v(xdut.xarr.xc{word}_{column}.q)={vdd * ((data >> column) & 1):g}")
+            level = (data >> column) & 1
+            lines.append(f"+ v(xdut.xarr.xc{word}_{column}.q)={vdd * level:g} "
+                         f"v(xdut.xarr.xc{word}_{column}.qb)={vdd * (1 - level):g}")
     return lines
 
 
@@ -448,7 +454,7 @@ TRACES = (["clk", "ready"] + [f"q{bit}" for bit in range(BITS)] + [signal.lower(
 
 def step_commands(schedule, codes, vdd, index, extra=()):
     return alter_lines(schedule, codes, vdd) + list(extra) + [
-        f"tran 0.2n {end_ns():g}n 0 1n",
+        f"tran 0.2n {end_ns():g}n 0 1n uic",
         f"wrdata step{index}.dat {' '.join(f'v({trace})' for trace in TRACES)}",
         "destroy all",
     ]
