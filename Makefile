@@ -121,10 +121,10 @@ layout-png: layout
 
 # doc/datasheet.md and its plots from the runs that make test leaves; MACRO=, CORE=, CORNERS= and TIMING= on the
 # command line name other run folders (CORNERS a make corners run, which build/make/corners is by default,
-# and TIMING a make timing run, build/make/timing by default)
+# and TIMING one or more make timing runs, build/make/timing by default)
 datasheet: RUNS = $(if $(MACRO),--macro $(MACRO)) $(if $(CORE),--core $(CORE)) \
 	$(if $(filter command line,$(origin CORNERS)),--corners $(CORNERS)) \
-	$(if $(filter command line,$(origin TIMING)),--timing $(TIMING))
+	$(if $(filter command line,$(origin TIMING)),$(foreach run,$(TIMING),--timing $(run)))
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(strip $(RUNS))
 

@@ -436,12 +436,16 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
        to 127 ps. It reads a split of 197.8 mV at tt and 66.8 mV at ss_cold where a fine grid gives
        230 to 247 and 186 to 195 mV, and an access time about 60 ps too long.
      - serious
-     - Every read of the pattern bench, and the two reads of the powerdown bench whose holding bits
-       are judged, run on a solver step held near 9 ps from CLK's rise to Q by two 14 GHz sources in
-       quadrature that load nothing. The measurement refuses a read whose step across any measured
-       crossing, or between its first and last, exceeds 15 ps (design notes).
+     - The measured reads run on a solver step held near 9 ps from CLK's rise to Q by two 14 GHz
+       sources in quadrature that load nothing: seven reads of the pattern bench and the two reads
+       of the powerdown bench whose holding bits are judged. The other reads count wrong bits from Q
+       before the next edge. The measurement refuses a read whose step across any measured
+       crossing, or between its first and last, exceeds 15 ps. A run of both benches with every read
+       resolved shows that the seven reads set the split and the access time at every locked corner
+       (design notes).
      - tests/test_measure.py (a coarse read, one long step at each kind of crossing, a long step
-       inside the window); the pattern and powerdown benches at every corner
+       inside the window, an unresolved read that counts errors only, the gaps of a run with every
+       read resolved); the pattern and powerdown benches at every corner; make resolved
    * - S2
      - A bisection step near the trip point can stay metastable for the whole 30 ns read, and
        make mc stopped on one balanced sample at ss_cold at 0.625 mV.
@@ -535,9 +539,12 @@ for this review. Its cases:
        rising bit about 0.2 ns after a falling one, so a write can pass through another word's
        decode. The setup searches read back only the word that the moved bit selects or leaves.
      - moderate
-     - Open with the fix. Before it is built, the setup searches of A must read back every word
-       after each write, and fail on any unselected wordline above 0.3 V.
-     - not yet covered; listed as left in the design notes
+     - The setup searches of the address move all four bits from the address's complement (13 to 2
+       in a read, 3 to 12 in the first write after a wake-up). Every address search fails where an
+       unselected wordline rises above 0.3 V in its cycle, and all 16 words are read back after the
+       address setup write, each against its preset or its last read. A last run with every search
+       at its setup or hold measures the access time of the read whose address is at its setup.
+     - make timing; tests/test_setup_hold.py (wordline, read-back and access cases)
    * - H4
      - A delayed PD starts the header about 1 ns later at ss_cold, so the periphery has about
        6.9 ns, not 8 ns, after a release 2 ns after an edge, and the release to READY grows by the

@@ -2,7 +2,7 @@
 """Generator of doc/datasheet.md and of its plots doc/img/datasheet_offset.png, datasheet_skew.png,
 datasheet_read.png, datasheet_wake.png and datasheet_corners.png, from the runs that signoff and make leave.
 
-    python3 scripts/datasheet.py [--macro DIR] [--core DIR] [--corners DIR] [--timing DIR] [--parameters FILE]
+    python3 scripts/datasheet.py [--macro DIR] [--core DIR] [--corners DIR] [--timing DIR]... [--parameters FILE]
 """
 
 import argparse
@@ -819,14 +819,23 @@ class Timing:
                    for corner, figures, _, _ in self.columns for name in setup_hold.INPUTS)
 
 
-def timing_run(folder, locked):
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise DatasheetError(f"no timing run folder {folder}")
-    found = sorted((log.parent for log in folder.glob(f"*/spec/timing/*/{setup_hold.STEP_LOG}")),
-                   key=lambda path: (locked.index(path.name) if path.name in locked else len(locked), path.name))
-    if not found:
-        raise DatasheetError(f"{folder} holds no CORNER/spec/timing/CORNER/{setup_hold.STEP_LOG} of make timing")
+def timing_run(folders, locked):
+    """The table of one or more make timing runs, each corner from exactly one of them. Runs of
+    several commits are named with the corners that each gave."""
+    folders = [Path(folder) for folder in (folders if isinstance(folders, (list, tuple)) else [folders])]
+    found, owner = [], {}
+    for folder in folders:
+        if not folder.is_dir():
+            raise DatasheetError(f"no timing run folder {folder}")
+        logs = [log.parent for log in folder.glob(f"*/spec/timing/*/{setup_hold.STEP_LOG}")]
+        if not logs:
+            raise DatasheetError(f"{folder} holds no CORNER/spec/timing/CORNER/{setup_hold.STEP_LOG} of make timing")
+        for path in logs:
+            if path.name in owner:
+                raise DatasheetError(f"timing run: {path.name} is in both {owner[path.name]} and {folder}")
+            owner[path.name] = folder
+        found += logs
+    found.sort(key=lambda path: (locked.index(path.name) if path.name in locked else len(locked), path.name))
     runs, failures = setup_hold.corner_runs(found)
     if failures:
         raise DatasheetError("timing run: " + "; ".join(failures))
@@ -836,10 +845,15 @@ def timing_run(folder, locked):
             printed = liberty.flop_clock_to_q(corner) if corner in liberty.CORNER_LIBERTY else None
         except liberty.LibertyError as error:
             raise DatasheetError(f"timing run, {corner}: {error}") from None
-        columns.append((corner, figures, simulated_clock_to_q(folder, corner), printed))
+        columns.append((corner, figures, simulated_clock_to_q(owner[corner], corner), printed))
     lines = setup_hold.table_lines(runs, cpu=False)
-    stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in found)
-    return Timing(name_run(folder, stamp, "make timing run"), lines, columns)
+    labels = []
+    for folder in folders:
+        mine = [path for path in found if owner[path.name] == folder]
+        stamp = max((path / setup_hold.STEP_LOG).stat().st_mtime for path in mine)
+        label = name_run(folder, stamp, "make timing run")
+        labels.append(label if len(folders) == 1 else f"{label} ({', '.join(path.name for path in mine)})")
+    return Timing(" and ".join(labels), lines, columns)
 
 
 def margin_lines(timing):
@@ -963,7 +977,7 @@ def gather(macro_folder, core_folder, corners_folder, corners_given, parameters,
     goals, goal_others = goal_lines(macro, macro_config, not_built)
     timing = None
     if timing_given or Path(timing_folder).is_dir():
-        timing = timing_run(timing_folder, locked)
+        timing = timing_run(timing_folder if timing_given else [timing_folder], locked)
     return Inputs(macro=macro, core=core, macro_config=macro_config, core_config=core_config, values=values,
                   core_values=core_values, lines=lines, others=others, core_lines=core_lines, core_others=core_others,
                   not_built=not_built, goals=goals, goal_others=goal_others,
@@ -1055,14 +1069,24 @@ def document(inputs):
         short = [corner for corner, figures, flop, _ in timing.columns if flop <= figures["hold_largest_ns"]]
         out += ["## Input timing",
                 "",
+                "Every input but PD passes a delay gate (sky130_fd_sc_hd__dlygate4sd3_1) on its way to its "
+                "latch. The latches close a clock gate and a clock buffer after CLK, and the delay keeps an "
+                "input that changes right after the edge out of the latch until then.",
+                "",
                 f"Setup and hold of each input from {timing.label} (`make timing`, the whole macro with its "
                 "extracted column pairs). Each search moves the change of one input against one edge of CLK in "
                 f"steps of {setup_hold.RESOLUTION_NS * 1000:g} ps, in writes, reads, idle cycles and the power-down "
                 "entry and exit, until a word is written or read wrong, an idle cycle changes Q, or READY moves "
-                "at the wrong edge. Both are taken at the pins at half VDD. A setup is how long before the edge "
-                "the new value must arrive, so a negative setup means that it may still arrive that long after "
-                "the edge. A hold is how long after the edge the old value must stay. Each figure is the worst "
-                "of the input's searches (D has a search of each bit, eight of setup and eight of hold).",
+                "at the wrong edge. The setup searches of the address move all four bits at once, from the "
+                "address's complement, so that the decoder can pass through any other word. Every address "
+                f"search also fails where another wordline rises above {setup_hold.WORDLINE_LIMIT_V:g} V, and all "
+                "16 words are read back after the address setup write. Setup and hold are taken at the pins at "
+                "half VDD. A setup is how long before the edge the new value must arrive, so a negative setup "
+                "means that it may still arrive that long after the edge. A hold is how long after the edge the "
+                "old value must stay. Each figure is the worst of the input's searches (D has a search of each "
+                "bit, eight of setup and eight of hold). The two read access rows come from a last run with "
+                "every search at its setup or hold: the read whose address arrives at its setup, against a read "
+                "of the same word and the same previous Q whose inputs arrived 5 ns ahead.",
                 ""]
         extra = [corner for corner, _, _, _ in timing.columns if corner not in locked]
         if extra:
@@ -1096,10 +1120,12 @@ def document(inputs):
             out += [f"{where} the hold is longer than the kit's fastest flop can guarantee, so a "
                     "register wired straight to the macro's inputs breaks it. The integration must add delay "
                     "(hold buffers) on those inputs until the margin is positive with the clock skew of the "
-                    "layout. The design notes propose moving that delay into the macro.",
+                    "layout.",
                     ""]
         else:
-            out += ["The kit's fastest flop leaves a positive margin at every corner of the run.", ""]
+            out += ["The kit's fastest flop leaves a positive margin at every corner of the run, so a register "
+                    "on the same clock can drive the inputs directly as long as the clock skew of the layout "
+                    "stays inside that margin.", ""]
     out += [
             "## Power-down and wake-up",
             "",
@@ -1248,7 +1274,9 @@ def main(argv):
     parser.add_argument("--macro", type=Path, default=DEFAULT_MACRO, help="run folder of signoff run signoff/sram16x16.toml")
     parser.add_argument("--core", type=Path, default=DEFAULT_CORE, help="run folder of signoff run signoff/core.toml")
     parser.add_argument("--corners", type=Path, help=f"run folder of make corners (default {shown(DEFAULT_CORNERS)} if it exists)")
-    parser.add_argument("--timing", type=Path, help=f"run folder of make timing (default {shown(DEFAULT_TIMING)} if it exists)")
+    parser.add_argument("--timing", type=Path, action="append",
+                        help=f"run folder of make timing, once for each run whose corners the table takes "
+                             f"(default {shown(DEFAULT_TIMING)} if it exists)")
     parser.add_argument("--parameters", type=Path, default=DEFAULT_PARAMETERS, help="the model's parameter file")
     parser.add_argument("--out", type=Path, default=DOCUMENT)
     parser.add_argument("--images", type=Path, default=IMAGES)

@@ -188,14 +188,15 @@ class InputTiming(Folder):
     FLOPS = {"ss_cold": 0.54, "tt": 0.27, "ff_hot": 0.17}
     SIMULATED = {"ss_cold": 0.41, "tt": 0.2, "ff_hot": 0.12, "fs_cold": 0.11}
 
-    def place(self, corner, thresholds, cpu=True, flop=True):
-        folder = self.folder / corner / "spec" / "timing" / corner
+    def place(self, corner, thresholds, cpu=True, flop=True, run=None):
+        root = run or self.folder
+        folder = root / corner / "spec" / "timing" / corner
         folder.mkdir(parents=True)
         (folder / "steps.log").write_text(synthetic_log(thresholds, corner))
         if cpu:
             (folder / "cpu_seconds.txt").write_text("600.0\n")
         if flop:
-            log = self.folder / "flop" / corner / "spec" / "flop" / corner
+            log = root / "flop" / corner / "spec" / "flop" / corner
             log.mkdir(parents=True)
             (log / "run.log").write_text(f"Circuit: * clock-to-Q\nclock_to_q_rise_ns = 0.3\n"
                                          f"clock_to_q_ns = {self.SIMULATED[corner]}\n")
@@ -223,6 +224,26 @@ class InputTiming(Folder):
         self.assertIn(f"| tt | {tt_hold:.3f} | 0.200 | {0.2 - tt_hold:.3f} | 0.270 (tt.lib) |", margins)
         self.assertIn(f"| ss_cold | {hold:.3f} | 0.410 | {0.41 - hold:.3f} | 0.540 (ss_cold.lib) |", margins)
         self.assertIn(f"| fs_cold | {tt_hold:.3f} | 0.110 | {0.11 - tt_hold:.3f} | no Liberty taken |", margins)
+
+    def test_corners_from_two_runs_are_named_with_their_runs(self):
+        first, second = self.folder / "first", self.folder / "second"
+        self.place("tt", self.THRESHOLDS, run=first)
+        self.place("ss_cold", self.THRESHOLDS, run=first)
+        self.place("ff_hot", {**self.THRESHOLDS, ("A", "hold"): 44}, run=second)
+        with mock.patch.object(datasheet.liberty, "flop_clock_to_q", self.flop):
+            timing = datasheet.timing_run([first, second], ["tt", "ss_cold", "ff_hot"])
+        self.assertEqual(timing.lines[0], "| Input | tt | ss_cold | ff_hot |")
+        self.assertRegex(timing.label, r"^the make timing run in .*first.* \(tt, ss_cold\) and "
+                                       r"the make timing run in .*second.* \(ff_hot\)$")
+        self.assertEqual(timing.worst("hold")[1:], ("A", "ff_hot"))
+        self.assertIn("| ff_hot |", "\n".join(datasheet.margin_lines(timing)))
+
+    def test_a_corner_in_two_runs_fails(self):
+        first, second = self.folder / "first", self.folder / "second"
+        self.place("tt", self.THRESHOLDS, run=first)
+        self.place("tt", self.THRESHOLDS, run=second)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "tt is in both"):
+            datasheet.timing_run([first, second], ["tt"])
 
     def test_a_corner_without_its_flop_run_fails(self):
         self.place("tt", self.THRESHOLDS, flop=False)

@@ -59,7 +59,8 @@ def synthetic_log(thresholds, corner="tt", vdd=1.8, skew_ns=0.03):
             if item.input == "A":
                 found.append(f"wl@{item.edge}.0=0.300/1:0.010")
             lines.append(setup_hold.step_line(index, item, code, item.offset_ns(code) + skew_ns, found))
-    lines.append(setup_hold.access_line(setup_hold.ACCESS_SEARCH, bounds[setup_hold.ACCESS_SEARCH][1], 1.8, 1.5))
+    code = min(setup_hold.CODES, bounds[setup_hold.ACCESS_SEARCH][1] + setup_hold.ACCESS_MARGIN)
+    lines.append(setup_hold.access_line(setup_hold.ACCESS_SEARCH, code, 1.8, 1.5))
     return "\n".join(lines) + "\n"
 
 
@@ -75,7 +76,7 @@ class KnownLog(unittest.TestCase):
         self.assertEqual(hold.code, 10)
         self.assertAlmostEqual(hold.pin_ns, -0.0798, places=6)
         self.assertAlmostEqual(hold.failing_pin_ns, -0.0998, places=6)
-        self.assertEqual((access.name, access.code), ("a_setup_read", 37))
+        self.assertEqual((access.name, access.code), ("a_setup_read", 38))
         self.assertAlmostEqual(access.at_setup_ns, 1.8123, places=6)
         self.assertAlmostEqual(access.reference_ns, 1.5021, places=6)
 
@@ -121,7 +122,7 @@ class Wordlines(unittest.TestCase):
         self.assertAlmostEqual(setup.pin_ns, 0.4112, places=6)
         self.assertAlmostEqual(setup.failing_pin_ns, 0.3912, places=6)
         self.assertEqual(results["pd_hold_fall"].code, 10)
-        self.assertEqual(access.code, 35)
+        self.assertEqual(access.code, 36)
 
     def test_garbled_wordline_check_fails(self):
         with self.assertRaisesRegex(SetupHoldError, "not a wordline check"):
@@ -163,7 +164,9 @@ class AccessLine(unittest.TestCase):
             setup_hold.check_log(case("access_garbled.log"))
 
     def test_access_line_off_the_passing_code_fails(self):
-        with self.assertRaisesRegex(SetupHoldError, "a_setup_read at code 36, and its search ended on code 35"):
+        # the access step keeps a code of margin, so the passing code itself is off
+        with self.assertRaisesRegex(SetupHoldError, "a_setup_read at code 35, and its search ended on code 35, "
+                                                    "so it should be 36"):
             setup_hold.check_log(case("access_code.log"))
 
     def test_access_line_of_another_search_or_before_a_step_fails(self):
@@ -433,6 +436,13 @@ class Stimulus(unittest.TestCase):
             self.assertEqual((schedule.levels[edge - 1]["EN"], schedule.levels[edge - 1]["WE"]), (1, 0))
         self.assertFalse(any(item.edge == schedule.reference_edge for item in schedule.searches))
 
+    def test_access_step_keeps_a_code_of_margin_and_the_others_safe(self):
+        names = [item.name for item in setup_hold.build().searches]
+        codes = setup_hold.access_codes(names, 14)
+        self.assertEqual(codes[setup_hold.ACCESS_SEARCH], 15)
+        self.assertEqual({code for name, code in codes.items() if name != setup_hold.ACCESS_SEARCH}, {setup_hold.CODES})
+        self.assertEqual(setup_hold.access_codes(names, setup_hold.CODES)[setup_hold.ACCESS_SEARCH], setup_hold.CODES)
+
     def test_presets_give_both_nodes_and_the_run_starts_from_them(self):
         schedule = setup_hold.build()
         lines = setup_hold.preset_lines(schedule, 1.8)
@@ -524,7 +534,7 @@ class Figures(unittest.TestCase):
             self.assertAlmostEqual(found[f"{name.lower()}_{kind}_ns"], self.expected(name, kind), places=6)
         largest = max(self.expected(name, "hold") for name in setup_hold.INPUTS)
         self.assertAlmostEqual(found["hold_largest_ns"], largest, places=6)
-        self.assertEqual(access.code, 40)
+        self.assertEqual(access.code, 41)
         self.assertAlmostEqual(found["access_at_setup_ns"], 1.8, places=6)
         self.assertAlmostEqual(found["access_reference_ns"], 1.5, places=6)
         self.assertAlmostEqual(found["access_difference_ns"], 0.3, places=6)

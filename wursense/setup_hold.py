@@ -5,8 +5,8 @@ simulates the same 40 clock edges again. Each search moves the change of one inp
 address bits at once, against its edge of CLK, and every search of the schedule moves in the same
 step, because each has its own cycles and words. Python judges each step from the waveforms and logs
 what it saw, so that the whole search can be checked again from the log alone. A last step puts every
-search at the code it ended on and logs the access time of the read whose address is at its setup,
-beside that of a read whose inputs changed well ahead of its edge.
+puts the address of one read a code inside its setup and every other search at its safe end, and
+logs the access time of that read beside that of a read whose inputs changed well ahead of its edge.
 
     python3 -m wursense.setup_hold                   the command bench (signoff sets $SIGNOFF_*)
     python3 -m wursense.setup_hold table DIR ...     one table from the steps.log in each DIR
@@ -94,6 +94,9 @@ INPUTS = ("A", "D", "EN", "WE", "PD")
 SIGNALS = ["EN", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)] + ["PD"]
 ACCESS_SEARCH = "a_setup_read"
 ACCESS_TICKS = ("VTICKSETUP", "VTICKREFERENCE")
+# The first passing code of a setup is a code from failing, and at ss_low_hot the read failed there
+# once the other searches sat at their own last codes, so the access step keeps a code of margin.
+ACCESS_MARGIN = 1
 
 
 class SetupHoldError(Exception):
@@ -897,9 +900,10 @@ def check_log(text):
     results = {name: bisect_search(search) for name, search in declared.items()}
     if found is None:
         raise SetupHoldError(f"{STEP_LOG} has no access line")
-    if found.code != results[found.name].code:
+    expected = min(CODES, results[found.name].code + ACCESS_MARGIN)
+    if found.code != expected:
         raise SetupHoldError(f"the access line has {found.name} at code {found.code}, and its search ended on "
-                             f"code {results[found.name].code}")
+                             f"code {results[found.name].code}, so it should be {expected}")
     return corner, vdd, results, found
 
 
@@ -956,13 +960,20 @@ def judge(schedule, wave, codes, vdd, index):
     return lines
 
 
+def access_codes(names, passing):
+    """The address of the measured read ACCESS_MARGIN codes inside its setup, every other search at its safe end."""
+    codes = {name: CODES for name in names}
+    codes[ACCESS_SEARCH] = min(CODES, passing + ACCESS_MARGIN)
+    return codes
+
+
 def access_step(session, schedule, codes, vdd, index, folder):
-    """The access line from one more step with every search at its passing code, the measured reads on
-    the short step to their last bit of Q."""
+    """The access line from one more step at access_codes, the measured reads on the short step to
+    their last bit of Q."""
     wave = simulate(session, schedule, codes, vdd, index, folder, access_tick_lines(schedule))
     failed = [line.split()[2] for line in judge(schedule, wave, codes, vdd, index) if line.split()[6] != "pass"]
     if failed:
-        raise SetupHoldError(f"step {index}, every search at the code it ended on: {', '.join(failed)} did not pass")
+        raise SetupHoldError(f"step {index}, the access step: {', '.join(failed)} did not pass")
     at_setup, reference = (read_access_ns(wave, edge, vdd) for edge in access_edges(schedule))
     return access_line(ACCESS_SEARCH, codes[ACCESS_SEARCH], at_setup, reference)
 
@@ -1001,8 +1012,8 @@ def search_all(env):
                         bounds[name][outcomes[name] == "pass"] = step[name]
                 (folder / f"step{index}.dat").unlink()
             index = 2 + midpoint_steps()
-            log.write(access_step(session, schedule, {name: bounds[name][1] for name in names}, vdd, index,
-                                  folder) + "\n")
+            codes = access_codes(names, bounds[ACCESS_SEARCH][1])
+            log.write(access_step(session, schedule, codes, vdd, index, folder) + "\n")
             (folder / f"step{index}.dat").unlink()
             session.close()
         except BaseException:

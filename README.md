@@ -326,6 +326,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make corners` | the pattern, then the powerdown bench (power-down, retention, wake-up), at the eight ss and ff crossings of 1.62/1.98 V and -40/125 C, fs_cold, sf_hot and the two passive crossings; one table with a pass or miss for each row, non-zero exit on a miss |
+| `make resolved` | the pattern and powerdown benches with every read on the bounded step, at the five locked corners; shows that the reads that CI resolves set the split, the access time and the holding bits' excursion |
 | `make mc` | offset mean, sigma, spec and the 90% interval of sigma, skewed and balanced, at every corner from 200 fixed-seed samples |
 | `make aging` | both amplifiers aged by 30 mV at tt, with one mismatch draw |
 | `make layout` | draws column_pair and column_pair_balanced with klayout.db into build/layout |
@@ -333,7 +334,7 @@ Other targets:
 | `make layout-png` | the pictures in doc/img |
 | `make views` | rebuilds the generated netlists and stimulus into build/views (`make update-views` copies them into place) |
 | `make model-parameters` | the model bench at the five corners; writes characterise/model_parameters.toml, which wursense.model reads |
-| `make timing` | setup and hold of A, D, EN, WE and PD on the whole macro, by bisection in 20 ps codes, and the clock-to-Q of the kit flop that drives them, at ss_cold, tt, ff_hot, ff_high_cold and ss_low_hot; one table |
+| `make timing` | setup and hold of A, D, EN, WE and PD on the whole macro, by bisection in 20 ps codes, the read access time with the address at its setup, and the clock-to-Q of the kit flop that drives the inputs, at ss_cold, tt, ff_hot, ff_high_cold and ss_low_hot; one table |
 | `make datasheet` | doc/datasheet.md and its plots from the runs that `make test` leaves (MACRO=, CORE=, CORNERS= and TIMING= name other run folders) |
 
 The project needs these tools, all present on the machine: signoff (the project's sign-off
@@ -350,7 +351,7 @@ matplotlib for the datasheet. Only a run of signoff whose last line is SIGNOFF P
 | layout/ | the klayout.db script that draws the column pair core, and the script of its pictures |
 | rtl/, tb/, flow/ | the sequencer, its self-checking bench and its stock-flow script |
 | benches/ | the pattern and powerdown decks, their shared drivers, loads and probes, the generated stimulus, and the drawn core's read deck |
-| characterise/ | configurations run by hand (the crossings, the kit's mismatch draw per device size, the latch sensitivity, the setup and hold search) and the model's generated parameter file |
+| characterise/ | configurations run by hand (the crossings, the benches with every read resolved, the kit's mismatch draw per device size, the latch sensitivity, the setup and hold search) and the model's generated parameter file |
 | wursense/ | offset extraction and aging (offset, netlist), the model and its bench (model, model_bench), the area estimate, the bench schedules and stimulus, the waveform measurements, the corners and mismatch tables, the draw and sensitivity benches, the setup and hold search (setup_hold) and the kit flop's clock-to-Q (liberty) |
 | scripts/ | generators of views, the CPU report, the nominal-offset rerun and the datasheet |
 | tests/ | unit tests; tests/cases holds their inputs and tests/faults the planted faults |

@@ -419,7 +419,11 @@ The first searches of make timing let the solver choose its step, and it stepped
 the input latches and the sequencer's flops close. With the step held to 10 ps there, the ends of
 the searches moved by more than a code of 20 ps. A source of breakpoints now holds the step to
 10 ps from 0.3 ns before to 0.8 ns after every edge that a search moves an input against, and every
-search's change of input falls inside that window.
+search's change of input falls inside that window. With the hold delays the brackets moved, and
+the setup changes reach 0.96 ns ahead of the edge, where a smoke run at tt crossed the address pins
+on steps of 27 to 60 ps. The window now opens 1.0 ns before the edge. The access step of the search
+carries its two measured reads' ticks on to 4 ns after their edges, because without them Q's
+crossings fell on 60 ps steps and the access time moved by 33 ps.
 
 ## Hold longer than a fast register's clock-to-Q
 
@@ -481,3 +485,38 @@ eight runs that signoff starts on eight cores take about 22 GiB of the machine's
 more run of the whole macro does not fit. Nothing else runs beside CI now, and the run was made
 again on a quiet machine. A machine for CI needs about 3 GB of memory for each core that signoff
 uses.
+
+## Seven reads resolved instead of 32
+
+The CI run of a52d315 took 137.4 CPU minutes against the 130 that CI is held to, 83.0 of them in
+the pattern bench, because all 32 of its reads ran on the bounded step. The pattern bench now
+resolves seven reads and counts the wrong bits of the other 25 from Q before the next edge, as the
+powerdown bench does. Which reads must be resolved was found with `make resolved`
+(characterise/resolved.toml), which runs both benches with every read on the bounded step and
+prints how far the chosen reads fall short of all of them: at most 2 mV of split and 5 ps of
+access time, at every locked corner.
+
+The first choice was rows 0 and 15 in both polarities (edges 17, 32, 49 and 64), which hold the
+first read of each pattern, the read that holds every bit of Q and the last read. The last read
+set the smallest split at four corners, but the longest access time came from elsewhere: it missed
+by 6.8 ps at tt, 16.8 ps at ss_cold and 11.0 ps at fs_cold (a make resolved run of the tree that
+became 23debf3, with those four reads marked in its stimulus). The access time alternates from read
+to read. A read of 0x5555 that follows a read of 0xAAAA and has another access after it is slower
+than the others, by up to 17 ps at ss_cold, and the last read, with nothing after it, is fast. Three reads of
+that kind (edges 19, 54 and 56) joined the set. In the make resolved run of a fresh clone of
+23debf3 the seven reads miss the smallest split by at most 1.46 mV (ss_cold) and the longest
+access by at most 1.68 ps (fs_cold), and every row of that run is met.
+
+The two runs also show how far the resolved grid itself reaches. They differ only in the
+breakpoints of the stimulus's RESOLVE source, which drives no node of the macro, and the same read
+moved by up to 5.9 mV of split and 6.3 ps of access time at tt, and 3.3 mV and 4.6 ps at ss_cold.
+The latch split is read at SAE's fifth-of-VDD crossing while the latch nodes move fast, so a
+picosecond of interpolation moves it by millivolts. A difference of a few millivolts or picoseconds
+between two runs is therefore not a circuit effect.
+
+The powerdown bench's reads, whose words are {~A, A, ~A, A}, give a smaller split than the
+checkerboard at ss_cold: 181.5 mV at its second read after the wake-up (edge 31), against 186.0 mV
+over the pattern bench (make resolved, clone of 23debf3). The split rows are the pattern bench's,
+so this read is not judged by them. It is 5.9 times the pair's offset spec at ss_cold (30.7 mV, CI
+run of a52d315).
+
