@@ -293,6 +293,42 @@ class ReadFiguresTest(unittest.TestCase):
             model_bench.read_figures(read_wave(sae=0.15), 1.0, BITLINES, LATCHES)
 
 
+class HoldDelayNodesetTest(unittest.TestCase):
+    """The read deck's first guess for the control's delay gates, from the rail each input is tied to."""
+
+    GATE = (".subckt sky130_fd_sc_hd__dlygate4sd3_1 A VGND VNB VPB VPWR X\n"
+            "X0 a_391_47# a_285_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=500000u\n.ends\n")
+
+    def library(self, control_text):
+        from wursense import netlist
+        return netlist.read_subcircuits(control_text + self.GATE)
+
+    def control(self, library):
+        from wursense.netlist import Instance
+        ports = library["control"].ports
+        return Instance("xctl", list(ports), "control", {})
+
+    def test_levels_follow_each_tied_input(self):
+        library = self.library((ROOT / "cells" / "control.spice").read_text())
+        entries = model_bench.hold_delay_levels(library, self.control(library), model_bench.read_nets(), 1.8)
+        self.assertEqual(len(entries), 22 * 4)
+        self.assertIn("v(xctl.xhen.a_49_47#)=0.0", entries)
+        self.assertIn("v(xctl.xhen.a_285_47#)=1.8", entries)
+        self.assertIn("v(xctl.enh)=1.8", entries)
+        self.assertIn("v(xctl.xha3.a_391_47#)=1.8", entries)
+        self.assertIn("v(xctl.d15h)=0.0", entries)
+
+    def test_input_off_the_rails_fails(self):
+        library = self.library((ROOT / "cells" / "control.spice").read_text())
+        with self.assertRaisesRegex(model_bench.BenchError, "not tied to a rail"):
+            model_bench.hold_delay_levels(library, self.control(library), lambda net: net.lower(), 1.8)
+
+    def test_control_without_delay_gates_fails(self):
+        library = self.library(".subckt control A0 VDDP VSS\nXB A0 VSS VSS VDDP VDDP Y sky130_fd_sc_hd__buf_2\n.ends\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "has no sky130_fd_sc_hd__dlygate4sd3_1"):
+            model_bench.hold_delay_levels(library, self.control(library), model_bench.read_nets(), 1.8)
+
+
 class CommandTest(unittest.TestCase):
 
     def command(self, *words, parameters=PARAMETERS):

@@ -343,6 +343,33 @@ def checkerboard(row, column):
     return (row + column) % 2
 
 
+# Internal nodes of the kit's delay gate, each True where it follows the input and False where it is
+# inverted. With its inputs tied to the rails the read deck's operating point did not converge at sf_hot
+# from ngspice's own first guess (dynamic gmin stepping failed) until these were given.
+DELAY_GATE = "sky130_fd_sc_hd__dlygate4sd3_1"
+DELAY_GATE_NODES = {"a_49_47#": False, "a_285_47#": True, "a_391_47#": False, "X": True}
+
+
+def hold_delay_levels(library, control, net, vdd):
+    """.nodeset entries for every delay gate of the control block, from the net its input is tied to."""
+    ports = dict(zip(library[control.ref].ports, control.nodes))
+    entries = []
+    for item in library[control.ref].instances:
+        if item.ref != DELAY_GATE:
+            continue
+        terminals = dict(zip(library[DELAY_GATE].ports, item.nodes))
+        tied = net(ports.get(terminals["A"], terminals["A"]))
+        if tied not in ("0", "vddp"):
+            raise BenchError(f"the delay gate {item.name} of {control.ref} is not tied to a rail in the read deck")
+        high = tied == "vddp"
+        for node, follows in DELAY_GATE_NODES.items():
+            name = f"{control.name}.{terminals[node]}" if node == "X" else f"{control.name}.{item.name}.{node}"
+            entries.append(f"v({name.lower()})={vdd if high == follows else 0.0!r}")
+    if not entries:
+        raise BenchError(f"{control.ref} has no {DELAY_GATE}")
+    return entries
+
+
 def read_deck(header, netlist_path, vdd):
     """The macro's read of one word from its clock, as the macro wires it: the control block, the wordline
     driver, the read row's 16 cells and the two columns of column pair 0, the replica column, and the
@@ -401,6 +428,9 @@ def read_deck(header, netlist_path, vdd):
         if first == wordline or first in bitlines.values():
             lines.append(f"{name} {net(first)} {net(second)} {value}")
     lines.append(f".nodeset {' '.join(held)}")
+
+    lines += ["", "* the control's hold delays at the levels of their tied inputs"]
+    lines.append(f".nodeset {' '.join(hold_delay_levels(library, instances['xctl'], net, vdd))}")
 
     # the header's clamps on the two wordlines, off while the periphery is on
     lines += ["", "* wordline clamps of the header, off"]

@@ -520,3 +520,20 @@ over the pattern bench (make resolved, clone of 23debf3). The split rows are the
 so this read is not judged by them. It is 5.9 times the pair's offset spec at ss_cold (30.7 mV, CI
 run of a52d315).
 
+## Operating points lost with the hold delays
+
+The 22 delay gates (sky130_fd_sc_hd__dlygate4sd3_1) made two operating points fail. In the CI run
+of a clone of 8ff1e92 the model bench's read deck at sf_hot, whose inputs are tied to the rails,
+failed dynamic gmin stepping, and the first step of make timing at ff_high_cold did the same after
+27 minutes; true gmin stepping then ended in a state with the bench's clock buffer at mid-rail and
+0.48 A from the supply, which the benches refuse. Without the delay gates both decks converged.
+Neither more iterations, a spice3 gmin ladder, the sparse solver, rshunt nor a larger gmin helped.
+Source stepping failed too, and ngspice's last resort, a transient operating point, converges but
+drops the .ic presets of the array. A single dlygate4sd2_1 in place of each delay gate converged,
+and two of them in series did not, so the cell is not the cause alone.
+
+The read deck now gives the delay gates' nodes as .nodeset at the levels of their tied inputs, and
+converges at once. The setup and hold search, whose array presets must survive, starts each step
+from its initial conditions instead (tran with uic), with both nodes of every preset cell given;
+the macro then powers up with RST_N low before the first edge.
+
