@@ -44,7 +44,7 @@ SWEEP := ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_h
 typical: views layout
 	@echo "make typical: writes a checkerboard and its inverse into the 16 words and reads them back,"
 	@echo "one word a cycle at 100 MHz, at tt, 1.8 V, 27 C, with the column pairs as extracted from their layout."
-	@echo "It is one ngspice run of about 6 minutes; signoff's rows go to $(OUT)/typical.log."
+	@echo "It is one ngspice run of about 12 minutes (the bench took 11.8 CPU minutes at tt in the CI run of 88b1d03); signoff's rows go to $(OUT)/typical.log."
 	@rm -rf $(OUT)/typical && mkdir -p $(OUT)
 	@status=0; $(SIM) pattern --corner tt -j 1 --out $(OUT)/typical > $(OUT)/typical.log 2>&1 || status=$$?; \
 	  [ $$status -eq 0 ] || echo "signoff sim ended with status $$status: a row missed or the run failed, see $(OUT)/typical.log"; \

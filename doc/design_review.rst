@@ -558,8 +558,11 @@ for this review. Its cases:
      - The 22 delay cells switch on VDDP with the inputs, about 0.03 pJ an edge, up to about 60 uW
        when every input toggles every cycle, 5% of the read power limit.
      - minor
-     - None needed while the read power keeps that margin (0.84 mW at tt in the CI run of 7b4b36e).
-     - read_power row
+     - None needed while the read power keeps its margin. With the cells built the pattern bench's
+       read power rose from 0.837 to 0.869 mW at tt (CI runs of a52d315 and 88b1d03), and by 61 uW
+       at ff_hot and 141 uW at ss, 1.98 V, 125 C (make corners of ecfb53c against 11eca80). The row
+       holds at tt.
+     - read_power row; make corners
    * - H6
      - The plan rejected an earlier latch close partly because the latches would close on edges
        that CLKP suppresses in wake-up, which does no harm, because nothing uses their outputs

@@ -44,7 +44,7 @@ SystemVerilog, synthesised to kit cells with Yosys.
 
 ## Results
 
-Every figure below is from one CI run: `.ci/run` in a fresh clone of commit a52d315, with an empty
+Every figure below is from one CI run: `.ci/run` in a fresh clone of commit 88b1d03, with an empty
 HOME and ../shared beside it, on 2026-12-24. `signoff run signoff/core.toml` and
 `signoff run signoff/sram16x16.toml` both end SIGNOFF PASS; signoff/pending holds only one row, a
 limit of the sign-off command itself. In the View column, "extracted" means that the run simulated
@@ -59,27 +59,30 @@ cell is drawn. Mismatch rows use 40 fixed-seed samples. The corners are tt (1.80
 Every read that the pattern and powerdown benches measure runs on a solver step held near 9 ps from
 CLK to Q, and the measurement refuses a read whose step across SAE's, SAISO's, the latch split's or
 Q's crossing exceeds 15 ps (design notes, "Split and access time judged on an unresolved read").
-The split is the smallest over the bench's 32 reads.
+The pattern bench measures seven of its 32 reads this way and counts wrong bits in all of them; a
+run with every read resolved (`make resolved`) shows that those seven set the split to within
+1.5 mV and the access time to within 1.7 ps at every corner (design notes, "Seven reads resolved
+instead of 32"). The split is the smallest over the seven.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
 | function_typical, bits wrong | 0 | extracted | 0 | | | | |
 | function, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| access_time, ns | at most 4.0 | extracted | 1.489 | 2.468 | 1.136 | 1.843 | 1.288 |
-| access_time_typical, ns (stretch) | at most 2.5 | extracted | 1.489 | | | | |
-| read_power, mW | at most 1.2 | extracted | 0.837 | | | | |
-| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | extracted | 230.5 | 183.5 | 268.8 | 188.9 | 262.8 |
-| split over offset spec (goal) | at least 1.2 | extracted | 6.64 | 6.07 | 7.20 | 6.44 | 6.66 |
+| access_time, ns | at most 4.0 | extracted | 1.486 | 2.473 | 1.137 | 1.849 | 1.286 |
+| access_time_typical, ns (stretch) | at most 2.5 | extracted | 1.486 | | | | |
+| read_power, mW | at most 1.2 | extracted | 0.869 | | | | |
+| split_CORNER, mV (smaller of bitlines and latch nodes at SAE) | see the next row | extracted | 229.3 | 186.4 | 267.1 | 189.3 | 262.4 |
+| split over offset spec (goal) | at least 1.2 | extracted | 6.60 | 6.16 | 7.15 | 6.45 | 6.65 |
 | offset_mean_CORNER, mV | -80 to 0 | extracted | -20.14 | -15.64 | -22.68 | -14.54 | -25.03 |
 | offset_sigma_CORNER, mV | at most 13.1 | extracted | 2.39 | 2.39 | 2.40 | 2.43 | 2.37 |
 | offset spec, abs(mean) + 6.1 sigma, mV (goal) | at most 80 (60, stretch) | extracted | 34.7 | 30.2 | 37.4 | 29.3 | 39.5 |
 | aged_skew_mean and sigma, mV | recorded | extracted | 10.69, 2.45 | | | | |
 | aged_balanced_mean and sigma, mV | recorded | extracted | 31.05, 2.43 | | | | |
 | aged improvement, 1 - skewed spec / balanced spec (goal) | at least 0.15 | extracted | 0.441 | | | | |
-| powerdown_current, uA | at most 30 | extracted | 1.51 | 1.22 | 24.97 | 1.33 | 2.89 |
+| powerdown_current, uA | at most 30 | extracted | 1.51 | 1.22 | 25.02 | 1.33 | 2.89 |
 | powerdown_data, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | wake_time, ns | at most 20 | extracted | 8.36 | 8.58 | 8.29 | 8.46 | 8.30 |
-| wake_bitlines, mV | at most 20 | extracted | 0 | 0.010 | 0.43 | 0 | 0.014 |
+| wake_bitlines, mV | at most 20 | extracted | 0 | 0.026 | 0.43 | 0 | 0.013 |
 | wake_read, bits wrong | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | model_mean_CORNER, mV | recorded | model | -19.97 | -14.89 | -21.79 | -13.53 | -26.49 |
 | model error against offset_mean_CORNER, mV (goal) | at most 3 | model | 0.17 | 0.75 | 0.89 | 1.01 | 1.46 |
@@ -90,18 +93,18 @@ The split is the smallest over the bench's 32 reads.
 | flow_violations | 0 | stock flow | 0 | | | | |
 
 The offset spec meets the 60 mV stretch at every corner, the worst being 39.5 mV at sf_hot, and the
-smallest split, 183.5 mV at ss_cold, is six times the offset spec there. The aged rows give both
+smallest split, 186.4 mV at ss_cold, is six times the offset spec there. The aged rows give both
 amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the skewed spec is
 25.6 mV against 45.9 mV for the balanced amplifier, an improvement of 44.1%. At time zero the
 balanced amplifier has a mean of +0.62 mV and a sigma of 2.84 mV at tt. The sequencer's flow rows
 are timed over the slow and fast Liberty corners with a 5% derate. The model's mean is within
 1.5 mV of the transistors' 40-sample mean at every corner (the model section below). The macro's
-area is a floorplan estimate of 7,946 um2, 0.0322 bit/um2, against 0.0430 bit/um2 for the kit's
+area is a floorplan estimate of 8,166 um2, 0.0314 bit/um2 (the hold delays added about 220 um2), against 0.0430 bit/um2 for the kit's
 OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (479.78 um by 397.5 um for 8 kbit);
 `python3 -m wursense.area --table` gives its parts (the array at a 3.0 um by 2.5 um logic-rule
 cell, the drawn column pairs, the kit cells' Liberty areas, and the hand-drawn periphery's
 transistor footprints at the drawn core's density). doc/datasheet.md is made by `make datasheet`
-from this run and the make timing run of 11eca80.
+from this run and the make timing run of its datasheet's Input timing section.
 
 The project's own rows and goals, from the same run (the offset benches drive their slice through a
 copy of the replica column, loaded as in the macro, and their SAE edge and SAISO-to-SAE lag are held
@@ -113,24 +116,27 @@ transients as amplifier 0, which the locked rows keep, and the pair goals take t
 | offset1_mean_CORNER, mV | -80 to 0 | extracted | -20.12 | -15.43 | -23.05 | -14.35 | -25.23 |
 | offset1_sigma_CORNER, mV | at most 13.1 | extracted | 2.52 | 2.51 | 2.54 | 2.56 | 2.50 |
 | offset spec of the pair, the worse amplifier, mV (goal) | at most 80 | extracted | 35.5 | 30.7 | 38.6 | 30.0 | 40.5 |
-| split over the pair's offset spec (goal) | at least 1.2 | extracted | 6.49 | 5.97 | 6.97 | 6.30 | 6.49 |
+| split over the pair's offset spec (goal) | at least 1.2 | extracted | 6.46 | 6.06 | 6.93 | 6.32 | 6.48 |
 | samples whose search ended undecided, both amplifiers | recorded | extracted | 0 | 0 | 0 | 0 | 0 |
 | aged_skew1 and aged_balanced1, mean and sigma, mV | recorded | extracted | 10.70, 2.58; 31.31, 2.54 | | | | |
 | aged improvement of amplifier 1 (goal) | at least 0.15 | extracted | 0.435 | | | | |
 | balanced1_mean and sigma, mV | recorded | extracted | 1.11, 2.60 | | | | |
-| q_hold_pattern: largest excursion of a holding Q bit through a read, % of VDD | at most 10 | extracted | 2.25 | 2.05 | 2.37 | 2.10 | 2.36 |
-| q_hold_powerdown: the same, reads of the same word and of a word sharing half its bits, % of VDD | at most 10 | extracted | 2.30 | 2.07 | 2.37 | 2.11 | 2.36 |
+| q_hold_pattern: largest excursion of a holding Q bit through a read, % of VDD | at most 10 | extracted | 2.25 | 2.05 | 2.37 | 2.09 | 2.38 |
+| q_hold_powerdown: the same, reads of the same word and of a word sharing half its bits, % of VDD | at most 10 | extracted | 2.30 | 2.06 | 2.37 | 2.12 | 2.35 |
 | output_hold: bits of Q that change during writes after a read | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| isolation_first: SAE at 0.2 VDD after SAISO at 0.8 VDD, ps | at least 0 | extracted | 29.0 | 63.3 | 12.7 | 53.0 | 17.2 |
-| wake_from_discharged: VDDP at release, mV | at most 200 | extracted | 55.5 | 40.5 | (0.55 V, not held) | 49.6 | 116.6 |
-| SAE edge 10 to 50%, offset bench / pattern bench, ps | within 10% | extracted | 97.5 / 102.6 | 140.1 / 146.5 | 84.6 / 90.3 | 102.8 / 106.6 | 97.7 / 106.6 |
-| SAISO 50% to SAE 50%, offset bench / pattern bench, ps | within 10% | extracted | 144.9 / 151.4 | 223.2 / 234.8 | 117.0 / 121.9 | 172.2 / 179.9 | 135.6 / 144.0 |
-| model split against the pattern bench's smallest, relative difference (goal) | at most 0.25 | model | 0.087 | 0.075 | 0.078 | 0.122 | 0.014 |
+| isolation_first: SAE at 0.2 VDD after SAISO at 0.8 VDD, ps | at least 0 | extracted | 29.1 | 63.2 | 12.8 | 53.1 | 17.2 |
+| wake_from_discharged: VDDP at release, mV | at most 200 | extracted | 56.2 | 41.0 | (0.55 V, not held) | 49.8 | 116.4 |
+| SAE edge 10 to 50%, offset bench / pattern bench, ps | within 10% | extracted | 97.5 / 102.8 | 140.1 / 147.1 | 84.6 / 90.6 | 102.8 / 107.7 | 97.7 / 107.0 |
+| SAISO 50% to SAE 50%, offset bench / pattern bench, ps | within 10% | extracted | 144.9 / 151.7 | 223.2 / 235.5 | 117.0 / 122.3 | 172.2 / 181.5 | 135.6 / 144.5 |
+| model split against the pattern bench's smallest, relative difference (goal) | at most 0.25 | model | 0.092 | 0.058 | 0.085 | 0.119 | 0.015 |
 
 A holding bit of Q moves by at most 2.4% of VDD while the amplifiers regenerate. Setup and hold of
 the inputs are not CI rows; they are characterised by `make timing` (the datasheet's Input timing).
-Their hold is longer than the clock-to-Q of the kit's fastest flop at every corner, so a register
-wired straight to A, D, EN or WE breaks it; the design notes propose a fix, which is not built.
+Every input but PD passes a delay gate on its way to its latch, so that a register on the same
+clock can drive it (design notes, "Hold longer than a fast register's clock-to-Q"). The delay
+gates cost no access time with the inputs set up as the benches apply them (2.473 ns at ss_cold
+against 2.468 ns in the CI run of a52d315, before them) and raised the read power at tt from
+0.837 to 0.869 mW.
 
 ### The drawn core
 
@@ -221,7 +227,7 @@ pattern benches, all on the extracted core):
 | model mean / transistors' 40-sample mean, mV | -19.97 / -20.14 | -14.89 / -15.64 | -21.79 / -22.68 | -13.53 / -14.54 | -26.49 / -25.03 |
 | model sigma (with noise) / transistors' 40-sample sigma, mV | 2.99 / 2.39 | 2.99 / 2.39 | 2.97 / 2.40 | 3.03 / 2.43 | 2.94 / 2.37 |
 | input noise estimate, mV rms | 0.45 | 0.39 | 0.52 | 0.39 | 0.51 |
-| model split / pattern bench's smallest split, mV | 250.5 / 230.5 | 197.2 / 183.5 | 289.8 / 268.8 | 211.9 / 188.9 | 266.4 / 262.8 |
+| model split / pattern bench's smallest split, mV | 250.5 / 229.3 | 197.2 / 186.4 | 289.8 / 267.1 | 211.9 / 189.3 | 266.4 / 262.4 |
 | smaller margin of the read, split against the offset, sigma | 76.3 | 60.4 | 88.8 | 64.9 | 80.3 |
 | model read failure per read and column (r = 0.8, time zero) | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 | below 6.2e-16 |
 
@@ -229,8 +235,8 @@ The model's sigma is 6 to 11% above make mc's 200-sample sigmas (2.70 to 2.86 mV
 amplifiers) and about 25% above the CI run's 40-sample ones of amplifier 0. Its aged mean at tt under the aged bench's own condition
 (30 mV on the pair a read 1 stresses, none on the other) is +10.81 mV against the aged bench's
 +10.69 mV; since the model adds the same delvto shifts that the bench applies, this shows only that
-the offset is linear in them up to 30 mV, not that the aging law holds. The model's split is 1.4 to
-12.2% above the pattern bench's smallest split on the resolved grid (goal at most 25%), from a read
+the offset is linear in them up to 30 mV, not that the aging law holds. The model's split is 1.5 to
+11.9% above the pattern bench's smallest split on the resolved grid (goal at most 25%), from a read
 deck of one row with the macro's own wordline and sense timing (design notes, "Model split above
 the pattern bench's"). Every margin is 60 sigma or more, far beyond where the offset's Gaussian tail
 is known, so the failure rate is printed only as the bound Q(8); the split rows on the transistors
@@ -238,8 +244,8 @@ are what the specification holds.
 
 ### make mc
 
-One run of `make mc JOBS=4` in a fresh clone of commit b753148, on 2026-12-24, whose circuits and
-drawing are those of the CI run: 200 fixed-seed samples of each amplifier of the skewed and the
+One run of `make mc JOBS=4` in a fresh clone of commit b753148, on 2026-12-24, whose drawing and
+sense path are those of the CI run (the hold delays added since drive none of the slice's nets): 200 fixed-seed samples of each amplifier of the skewed and the
 balanced column pair at every corner, both amplifiers of a pair in the same transients, with the
 column pairs extracted. The 2,000 runs took 144 CPU minutes.
 
@@ -277,37 +283,37 @@ one sample at fs_cold that ended on the decision line (design notes).
 
 ### CPU
 
-CPU minutes of each bench in the CI run of commit a52d315 (`.ci/run` in a fresh clone, empty HOME,
-../shared beside it, nothing else of the project's running), from the records that each run leaves
-(scripts/cpu_report.py, printed at the end of the run), beside the CI run of 7b4b36e, before the
-reads were resolved. The whole run took 137.4 CPU minutes of simulation plus under a minute for the
-drawn core's checks, 137 CPU minutes of user time in all and 23.3 minutes on 8 cores.
+CPU minutes of each bench in the CI run of commit 88b1d03 (`.ci/run` in a fresh clone, empty HOME,
+../shared beside it, nothing else running), from the records that each run leaves
+(scripts/cpu_report.py, printed at the end of the run), beside the CI run of a52d315, which resolved
+all 32 reads of the pattern bench. The whole run took 126.0 CPU minutes of simulation, 124.7 CPU
+minutes of user time in all and 21.5 minutes on 8 cores, inside the 130 CPU minutes and 30 minutes
+that the project holds CI to. The slowest runs were the pattern bench at ss_cold, 14.3 CPU minutes,
+and the powerdown bench at ss_cold, 8.0. Each ngspice run of the macro holds 2.9 GB of memory, so
+the eight that signoff starts at once on 8 cores took 22.9 GB of the machine's 23.5 GiB, with
+1.3 GB left; a first run, of commit 11d84d0, beside another simulation lost four runs to the
+out-of-memory killer (design notes). The area bench leaves no CPU record; it runs no simulation.
 
-That is over the 130 CPU minutes that the project set itself for CI, by 7.4 minutes, and it stays an
-open item. The pattern and powerdown benches cost 2.3 and 1.6 times what they did on the unresolved
-grid, because every measured read now runs on a step near 9 ps (design notes). The run is within
-30 minutes on 8 cores. Each ngspice run of the macro also holds 2.9 GB of memory, so eight at once
-need about 22 GiB; a first run, of commit 11d84d0, beside another simulation lost four runs to
-the out-of-memory killer (design notes). The area bench leaves no CPU record; it runs no simulation.
-
-| Bench | Runs | CPU minutes (a52d315) | CPU minutes (7b4b36e) |
+| Bench | Runs | CPU minutes (88b1d03) | CPU minutes (a52d315) |
 |---|---|---|---|
-| pattern | 5 | 83.0 | 36.4 |
-| powerdown | 5 | 31.1 | 19.4 |
-| offset | 200 | 10.9 | 9.4 |
-| model | 5 | 3.6 | 2.8 |
-| aged | 40 | 2.4 | 2.1 |
-| offset (fault skew_on_saoutb) | 40 | 2.0 | 1.8 |
-| balanced | 40 | 1.7 | 1.4 |
-| seqflow | 1 | 1.4 | 1.2 |
-| model (fault bitcell_pass_gate_node) | 1 | 0.8 | 0.7 |
+| pattern | 5 | 63.2 | 83.0 |
+| powerdown | 5 | 35.3 | 31.1 |
+| offset | 200 | 13.2 | 10.9 |
+| model | 5 | 4.5 | 3.6 |
+| aged | 40 | 3.0 | 2.4 |
+| offset (fault skew_on_saoutb) | 40 | 2.3 | 2.0 |
+| balanced | 40 | 1.7 | 1.7 |
+| seqflow | 1 | 1.4 | 1.4 |
+| model (fault bitcell_pass_gate_node) | 1 | 0.9 | 0.8 |
 | sequencer | 1 | 0.2 | 0.2 |
-| sequencer (fault ready_early) | 1 | 0.3 | 0.2 |
-| all | 340 | 137.4 | 75.6 |
+| sequencer (fault ready_early) | 1 | 0.3 | 0.3 |
+| all | 340 | 126.0 | 137.4 |
 
-Outside CI, the make mc run above took 144 CPU minutes, the make corners run of the corners document
-304 CPU minutes (24 runs), and the make timing run of the datasheet 95 to 150 CPU minutes a corner
-(20 ps codes, eight runs of the whole macro each).
+The same benches vary by 10 to 15% between runs on this machine with no change (the powerdown
+bench, unchanged but for the hold delays, took 35.3 against 31.1). Outside CI, the make mc run
+above took 144 CPU minutes, the make corners run of the corners document 239 CPU minutes (24
+runs), and the make resolved run of a clone of 23debf3 143 CPU minutes (10 runs, each bench at
+ss_cold the slowest: pattern 20.7 and powerdown 14.1).
 
 ## Using it
 
