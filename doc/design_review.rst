@@ -488,11 +488,14 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
        processor register on the same clock can change A, D, EN or WE well within 0.64 ns.
      - moderate
      - make timing bisects the change of each input against its edge in 20 ps codes on the whole
-       macro, and the flop bench gives the kit flop's clock-to-Q on the same netlists. The hold of
-       A, D, EN and WE (0.20 to 0.52 ns) is longer than that clock-to-Q at every corner, which the
-       datasheet states with the margin. The fix, a delay cell before each input latch, is proposed
-       in the design notes and reviewed below, and not built.
-     - make timing; tests/test_setup_hold.py; the datasheet's Input timing
+       macro, and the flop bench gives the kit flop's clock-to-Q on the same netlists. Before the
+       fix the hold of A, D, EN and WE (0.20 to 0.52 ns, run of 11eca80) was longer than that
+       clock-to-Q at every corner. The fix, a delay gate before each of the 22 input latches,
+       reviewed below, is built; in the make timing run of 3c25251 the largest hold is 0.203 ns at
+       ss_cold against a clock-to-Q of 0.270 ns, and the margin is positive at all five corners
+       (0.066 to 0.194 ns). The read with its address at its setup is 89 ps slower at ss_cold.
+     - make timing; tests/test_setup_hold.py; the datasheet's Input timing; design notes, "Hold
+       longer than a fast register's clock-to-Q"
 
 Review of the proposed hold fix
 -------------------------------

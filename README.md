@@ -133,10 +133,13 @@ transients as amplifier 0, which the locked rows keep, and the pair goals take t
 A holding bit of Q moves by at most 2.4% of VDD while the amplifiers regenerate. Setup and hold of
 the inputs are not CI rows; they are characterised by `make timing` (the datasheet's Input timing).
 Every input but PD passes a delay gate on its way to its latch, so that a register on the same
-clock can drive it (design notes, "Hold longer than a fast register's clock-to-Q"). The delay
-gates cost no access time with the inputs set up as the benches apply them (2.473 ns at ss_cold
-against 2.468 ns in the CI run of a52d315, before them) and raised the read power at tt from
-0.837 to 0.869 mW.
+clock can drive it (design notes, "Hold longer than a fast register's clock-to-Q"). In the make
+timing run of a fresh clone of 3c25251 the largest hold is 0.203 ns at ss_cold, and the kit
+flop's simulated clock-to-Q leaves a margin of 0.066 ns there and more at the other four corners
+of the run. The delay gates cost no access time with the inputs set up as the benches apply them
+(2.473 ns at ss_cold against 2.468 ns in the CI run of a52d315, before them), 89 ps at ss_cold with
+the address at its setup (2.552 against 2.463 ns in the same make timing run), and raised the read
+power at tt from 0.837 to 0.869 mW.
 
 ### The drawn core
 

@@ -30,44 +30,48 @@ An access is set up on EN, WE, A and D and starts at the rising edge of CLK, whi
 | Parameter | Value |
 |---|---|
 | Clock period | 10 ns (100 MHz) |
-| Access time, CLK to Q | 1.489 ns at tt, 2.468 ns at ss_cold (limit 4 ns) |
-| Read power at 100 MHz | 0.8366 mW at tt |
+| Access time, CLK to Q | 1.486 ns at tt, 2.473 ns at ss_cold (limit 4 ns) |
+| Read power at 100 MHz | 0.8694 mW at tt |
 | Setup of EN, WE, A, D and PD before CLK | 0.191 ns at worst (PD, ss_low_hot) |
-| Hold of EN, WE, A, D and PD after CLK | 0.522 ns at worst (WE, ss_cold) |
+| Hold of EN, WE, A, D and PD after CLK | 0.203 ns at worst (WE, ss_cold) |
 
 The setup and hold are measured on the whole macro and given per input and corner under Input timing below.
 
 ## Input timing
 
-Setup and hold of each input from the make timing run of commit 11eca80 on 2026-12-24 (`make timing`, the whole macro with its extracted column pairs). Each search moves the change of one input against one edge of CLK in steps of 20 ps, in writes, reads, idle cycles and the power-down entry and exit, until a word is written or read wrong, an idle cycle changes Q, or READY moves at the wrong edge. Both are taken at the pins at half VDD. A setup is how long before the edge the new value must arrive, so a negative setup means that it may still arrive that long after the edge. A hold is how long after the edge the old value must stay. Each figure is the worst of the input's searches (D has a search of each bit, eight of setup and eight of hold).
+Every input but PD passes a delay gate (sky130_fd_sc_hd__dlygate4sd3_1) on its way to its latch. The latches close a clock gate and a clock buffer after CLK, and the delay keeps an input that changes right after the edge out of the latch until then.
+
+Setup and hold of each input from the make timing run of commit 3c25251 on 2026-12-25 (`make timing`, the whole macro with its extracted column pairs). Each search moves the change of one input against one edge of CLK in steps of 20 ps, in writes, reads, idle cycles and the power-down entry and exit, until a word is written or read wrong, an idle cycle changes Q, or READY moves at the wrong edge. The setup searches of the address move all four bits at once, from the address's complement, so that the decoder can pass through any other word. Every address search also fails where another wordline rises above 0.3 V, and all 16 words are read back after the address setup write. Setup and hold are taken at the pins at half VDD. A setup is how long before the edge the new value must arrive, so a negative setup means that it may still arrive that long after the edge. A hold is how long after the edge the old value must stay. Each figure is the worst of the input's searches (D has a search of each bit, eight of setup and eight of hold). The two read access rows come from a last run with every search at its setup or hold: the read whose address arrives at its setup, against a read of the same word and the same previous Q whose inputs arrived 5 ns ahead.
 
 Besides the locked corners the run takes ff_high_cold (ff, 1.98 V, -40 C) and ss_low_hot (ss, 1.62 V, 125 C), where the kit's cells are fastest against a register's clock-to-Q and where its delay cells are slowest against its clock buffers.
 
 | Input | tt | ss_cold | ff_hot | ff_high_cold | ss_low_hot |
 |---|---|---|---|---|---|
-| A setup, ns | -0.213 | -0.425 | -0.175 | -0.138 | -0.362 |
-| A hold, ns | 0.272 | 0.522 | 0.222 | 0.196 | 0.437 |
-| D setup, ns | -0.193 | -0.385 | -0.155 | -0.138 | -0.342 |
-| D hold, ns | 0.272 | 0.502 | 0.202 | 0.196 | 0.437 |
-| EN setup, ns | -0.213 | -0.425 | -0.175 | -0.158 | -0.362 |
-| EN hold, ns | 0.272 | 0.502 | 0.222 | 0.196 | 0.437 |
-| WE setup, ns | -0.213 | -0.405 | -0.155 | -0.138 | -0.342 |
-| WE hold, ns | 0.272 | 0.522 | 0.222 | 0.197 | 0.437 |
+| A setup, ns | 0.129 | -0.101 | 0.099 | 0.064 | -0.036 |
+| A hold, ns | -0.148 | 0.203 | -0.087 | -0.084 | 0.060 |
+| D setup, ns | 0.188 | -0.123 | 0.127 | 0.103 | -0.000 |
+| D hold, ns | -0.109 | 0.181 | -0.079 | -0.044 | 0.056 |
+| EN setup, ns | 0.168 | -0.143 | 0.127 | 0.103 | -0.020 |
+| EN hold, ns | -0.109 | 0.163 | -0.079 | -0.044 | 0.056 |
+| WE setup, ns | 0.168 | -0.103 | 0.127 | 0.103 | -0.020 |
+| WE hold, ns | -0.109 | 0.203 | -0.079 | -0.044 | 0.056 |
 | PD setup, ns | 0.126 | 0.189 | 0.097 | 0.107 | 0.191 |
 | PD hold, ns | 0.027 | 0.018 | 0.026 | 0.027 | 0.028 |
-| largest hold, ns | 0.272 | 0.522 | 0.222 | 0.197 | 0.437 |
+| largest hold, ns | 0.027 | 0.203 | 0.026 | 0.027 | 0.060 |
+| read access, address at its setup, ns | 1.510 | 2.552 | 1.144 | 1.055 | 2.321 |
+| read access, inputs well ahead, ns | 1.476 | 2.463 | 1.140 | 1.048 | 2.250 |
 
 A register that drives an input from the same clock changes it one clock-to-Q after the edge. The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold against the clock-to-Q of the kit's sky130_fd_sc_hd__dfxtp_1, simulated in the same run on the same cell netlists as the macro's, clocked through the benches' clock buffer and loaded by one input latch (the flop bench). The kit's cell netlists carry no wiring, so both the hold and the simulated clock-to-Q are shorter than the Liberty's, and the margin is taken on the simulated figures alone. The Liberty's smallest clock-to-Q, at the sharpest clock and the lightest load of its tables, is given beside them.
 
 | Corner | Largest hold, ns | Flop clock-to-Q, ns | Margin, ns | Liberty clock-to-Q, ns |
 |---|---|---|---|---|
-| tt | 0.272 | 0.159 | -0.113 | 0.265 (sky130_fd_sc_hd__tt_025C_1v80.lib) |
-| ss_cold | 0.522 | 0.270 | -0.252 | 0.538 (sky130_fd_sc_hd__ss_n40C_1v60.lib) |
-| ff_hot | 0.222 | 0.124 | -0.099 | 0.172 (sky130_fd_sc_hd__ff_100C_1v95.lib) |
-| ff_high_cold | 0.197 | 0.111 | -0.085 | 0.166 (sky130_fd_sc_hd__ff_n40C_1v95.lib) |
-| ss_low_hot | 0.437 | 0.254 | -0.183 | 0.523 (sky130_fd_sc_hd__ss_100C_1v60.lib) |
+| tt | 0.027 | 0.159 | 0.132 | 0.265 (sky130_fd_sc_hd__tt_025C_1v80.lib) |
+| ss_cold | 0.203 | 0.270 | 0.066 | 0.538 (sky130_fd_sc_hd__ss_n40C_1v60.lib) |
+| ff_hot | 0.026 | 0.124 | 0.098 | 0.172 (sky130_fd_sc_hd__ff_100C_1v95.lib) |
+| ff_high_cold | 0.027 | 0.111 | 0.085 | 0.166 (sky130_fd_sc_hd__ff_n40C_1v95.lib) |
+| ss_low_hot | 0.060 | 0.254 | 0.194 | 0.523 (sky130_fd_sc_hd__ss_100C_1v60.lib) |
 
-At every corner of the run the hold is longer than the kit's fastest flop can guarantee, so a register wired straight to the macro's inputs breaks it. The integration must add delay (hold buffers) on those inputs until the margin is positive with the clock skew of the layout. The design notes propose moving that delay into the macro.
+The kit's fastest flop leaves a positive margin at every corner of the run, so a register on the same clock can drive the inputs directly as long as the clock skew of the layout stays inside that margin.
 
 ## Power-down and wake-up
 
@@ -82,11 +86,11 @@ The header turns on again as soon as PD falls. READY rises at the (WAKE + 1)-th 
 | 2 | 3 |
 | 3 | 4 |
 
-The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. A later release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 24.97 uA (ff_hot, limit 30 uA).
+The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. A later release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 25.02 uA (ff_hot, limit 30 uA).
 
 ## Characterised figures
 
-The macro's figures are from the run of commit a52d315 on 2026-12-24 (`signoff run signoff/sram16x16.toml`, folder /work/ci_run/build/signoff/sram16x16), whose verdict was SIGNOFF PASS. The drawn core's are from the run of commit a52d315 on 2026-12-24 (`signoff run signoff/core.toml`), verdict SIGNOFF PASS. The corners are:
+The macro's figures are from the run of commit 88b1d03 on 2026-12-24 (`signoff run signoff/sram16x16.toml`, folder /work/ci_88b1d03/build/signoff/sram16x16), whose verdict was SIGNOFF PASS. The drawn core's are from the run of commit 88b1d03 on 2026-12-24 (`signoff run signoff/core.toml`), verdict SIGNOFF PASS. The corners are:
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -102,20 +106,20 @@ The View column tells what was simulated. Extracted means that the column pairs 
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | bits read back wrong, typical corner | bits | at most 0 | extracted | 0 | n/a | n/a | n/a | n/a |
 | function | bits read back wrong | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| access_time | clock to data out | ns | at most 4 | extracted | 1.489 | 2.468 | 1.136 | 1.843 | 1.288 |
-| access_time_typical | clock to data out, typical corner | ns | at most 2.5 (stretch) | extracted | 1.489 | n/a | n/a | n/a | n/a |
-| read_power | read power at 100 MHz, typical corner | mW | at most 1.2 | extracted | 0.8366 | n/a | n/a | n/a | n/a |
-| split_CORNER | smallest bitline split at SAE | mV | at least 0 | extracted | 230.5 | 183.5 | 268.8 | 188.9 | 262.8 |
+| access_time | clock to data out | ns | at most 4 | extracted | 1.486 | 2.473 | 1.137 | 1.849 | 1.286 |
+| access_time_typical | clock to data out, typical corner | ns | at most 2.5 (stretch) | extracted | 1.486 | n/a | n/a | n/a | n/a |
+| read_power | read power at 100 MHz, typical corner | mW | at most 1.2 | extracted | 0.8694 | n/a | n/a | n/a | n/a |
+| split_CORNER | smallest bitline split at SAE | mV | at least 0 | extracted | 229.3 | 186.4 | 267.1 | 189.3 | 262.4 |
 | offset_mean_CORNER | skewed offset mean; negative, against the aged shift (mean of 40 samples) | mV | -80 to 0 | extracted | -20.14 | -15.64 | -22.68 | -14.54 | -25.03 |
 | offset_sigma_CORNER | skewed offset sigma (sigma of 40 samples) | mV | at most 13.1 | extracted | 2.391 | 2.393 | 2.405 | 2.427 | 2.367 |
 | aged_skew_mean | aged skew offset mean (mean of 40 samples) | mV | none | extracted | 10.69 | n/a | n/a | n/a | n/a |
 | aged_skew_sigma | aged skew offset sigma (sigma of 40 samples) | mV | none | extracted | 2.45 | n/a | n/a | n/a | n/a |
 | aged_balanced_mean | aged balanced offset mean (mean of 40 samples) | mV | none | extracted | 31.05 | n/a | n/a | n/a | n/a |
 | aged_balanced_sigma | aged balanced offset sigma (sigma of 40 samples) | mV | none | extracted | 2.433 | n/a | n/a | n/a | n/a |
-| powerdown_current | supply current in power-down | uA | at most 30 | extracted | 1.512 | 1.225 | 24.97 | 1.326 | 2.886 |
+| powerdown_current | supply current in power-down | uA | at most 30 | extracted | 1.512 | 1.225 | 25.02 | 1.326 | 2.886 |
 | powerdown_data | bits of all 16 words read back wrong after power-down and wake-up | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | wake_time | power-down release to READY, WAKE = 0, PD released 2 ns after an edge | ns | at most 20 | extracted | 8.357 | 8.584 | 8.289 | 8.456 | 8.302 |
-| wake_bitlines | largest bitline distance below VDD at READY | mV | at most 20 | extracted | 0 | 0.01038 | 0.4324 | 0 | 0.0137 |
+| wake_bitlines | largest bitline distance below VDD at READY | mV | at most 20 | extracted | 0 | 0.02637 | 0.4273 | 0 | 0.01311 |
 | wake_read | bits of the first read after READY that are wrong (the word written on the power-down edge) | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | model_mean_CORNER | model's skewed offset mean | mV | none | model | -19.97 | -14.89 | -21.79 | -13.53 | -26.48 |
 | sequencer_bench | self-checking bench failures | - | at most 0 | RTL | 0 | n/a | n/a | n/a | n/a |
@@ -124,14 +128,14 @@ The View column tells what was simulated. Extracted means that the column pairs 
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | ns | at least 0 | stock flow | 0.118 | n/a | n/a | n/a | n/a |
 | flow_violations | routing and DRC violations after the stock flow | - | at most 0 | stock flow | 0 | n/a | n/a | n/a | n/a |
 | output_hold | bits of Q that change during writes of opposite data after a read | bits | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| isolation_first | SAE at 0.2 VDD after SAISO at 0.8 VDD, smallest over the reads | ps | at least 0 | extracted | 29.05 | 63.34 | 12.72 | 53.04 | 17.16 |
-| wake_from_discharged | VDDP at power-down release; the wake rows hold only from a discharged periphery | mV | at most 200 | extracted | 55.53 | 40.54 | n/a | 49.62 | 116.6 |
+| isolation_first | SAE at 0.2 VDD after SAISO at 0.8 VDD, smallest over the reads | ps | at least 0 | extracted | 29.07 | 63.2 | 12.76 | 53.13 | 17.21 |
+| wake_from_discharged | VDDP at power-down release; the wake rows hold only from a discharged periphery | mV | at most 200 | extracted | 56.16 | 41.03 | n/a | 49.83 | 116.4 |
 | balanced_mean_tt | balanced offset mean at time zero, tt, for comparison (mean of 40 samples) | mV | none | extracted | 0.6172 | n/a | n/a | n/a | n/a |
 | balanced_sigma_tt | balanced offset sigma at time zero, tt, for comparison (sigma of 40 samples) | mV | none | extracted | 2.836 | n/a | n/a | n/a | n/a |
 | slice_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, offset bench (mean of 40 samples) | ps | none | extracted | 97.45 | 140.1 | 84.58 | 102.8 | 97.72 |
-| macro_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, pattern bench | ps | none | extracted | 102.6 | 146.5 | 90.3 | 106.6 | 106.6 |
+| macro_sae_edge_CORNER | SAE edge, 10 to 50% of VDD, pattern bench | ps | none | extracted | 102.8 | 147.1 | 90.63 | 107.7 | 107 |
 | slice_saiso_lag_CORNER | SAISO to SAE at half VDD, offset bench (mean of 40 samples) | ps | none | extracted | 144.9 | 223.2 | 117 | 172.2 | 135.6 |
-| macro_saiso_lag_CORNER | SAISO to SAE at half VDD, pattern bench | ps | none | extracted | 151.4 | 234.8 | 121.9 | 179.9 | 144 |
+| macro_saiso_lag_CORNER | SAISO to SAE at half VDD, pattern bench | ps | none | extracted | 151.7 | 235.5 | 122.3 | 181.5 | 144.5 |
 | model_split_over_spec_CORNER | model's split at SAE over its offset spec at time zero | - | at least 1.2 | model | 6.523 | 5.923 | 7.208 | 6.588 | 5.958 |
 | model_sigma_CORNER | model's offset sigma from the kit's draw and the sensitivities | mV | none | model | 2.986 | 2.992 | 2.973 | 3.029 | 2.943 |
 | model_noise_CORNER | estimate of the input noise from .noise in the sensing state | mV | none | model | 0.4517 | 0.3942 | 0.5173 | 0.3943 | 0.5125 |
@@ -139,8 +143,8 @@ The View column tells what was simulated. Extracted means that the column pairs 
 | model_margin_sigma_CORNER | model's smallest margin of the split over the offset at time zero, in offset sigmas, read-1 fraction 0.8 | - | none | model | 76.32 | 60.43 | 88.8 | 64.94 | 80.31 |
 | model_failure_bound_CORNER | model's read failure rate per read and column at time zero, read-1 fraction 0.8, at most; Q(8) where the margin passes 8 sigma | - | none | model | 6.221e-16 | 6.221e-16 | 6.221e-16 | 6.221e-16 | 6.221e-16 |
 | model_aged_mean_tt | model's skewed mean aged as the aged bench ages it, tt | mV | none | model | 10.81 | n/a | n/a | n/a | n/a |
-| macro_area | macro area, floorplan estimate | um2 | none | floorplan estimate | 7946 | n/a | n/a | n/a | n/a |
-| bit_density | bits per um2, floorplan estimate | - | none | floorplan estimate | 0.03222 | n/a | n/a | n/a | n/a |
+| macro_area | macro area, floorplan estimate | um2 | none | floorplan estimate | 8166 | n/a | n/a | n/a | n/a |
+| bit_density | bits per um2, floorplan estimate | - | none | floorplan estimate | 0.03135 | n/a | n/a | n/a | n/a |
 | offset1_mean_CORNER | skewed offset mean, amplifier 1; negative, against the aged shift (mean of 40 samples) | mV | -80 to 0 | extracted | -20.12 | -15.43 | -23.05 | -14.35 | -25.23 |
 | offset1_sigma_CORNER | skewed offset sigma, amplifier 1 (sigma of 40 samples) | mV | at most 13.1 | extracted | 2.524 | 2.512 | 2.545 | 2.56 | 2.503 |
 | balanced1_mean_tt | balanced offset mean, amplifier 1, at time zero, tt, for comparison (mean of 40 samples) | mV | none | extracted | 1.113 | n/a | n/a | n/a | n/a |
@@ -153,22 +157,22 @@ The View column tells what was simulated. Extracted means that the column pairs 
 | offset1_undecided_CORNER | share of samples whose search for skewed amplifier 1 ended undecided (mean of 40 samples) | - | none | extracted | 0 | 0 | 0 | 0 | 0 |
 | balanced_undecided_tt | share of samples whose search for balanced amplifier 0 ended undecided, tt (mean of 40 samples) | - | none | extracted | 0 | n/a | n/a | n/a | n/a |
 | balanced1_undecided_tt | share of samples whose search for balanced amplifier 1 ended undecided, tt (mean of 40 samples) | - | none | extracted | 0 | n/a | n/a | n/a | n/a |
-| q_hold_pattern | largest excursion of a Q bit that holds through a read, pattern bench | % of VDD | at most 10 | extracted | 2.249 | 2.048 | 2.374 | 2.105 | 2.362 |
-| q_hold_powerdown | largest excursion of a Q bit that holds through a read, powerdown bench (same word twice, half the bits shared) | % of VDD | at most 10 | extracted | 2.302 | 2.073 | 2.37 | 2.106 | 2.359 |
+| q_hold_pattern | largest excursion of a Q bit that holds through a read, pattern bench | % of VDD | at most 10 | extracted | 2.251 | 2.052 | 2.372 | 2.087 | 2.377 |
+| q_hold_powerdown | largest excursion of a Q bit that holds through a read, powerdown bench (same word twice, half the bits shared) | % of VDD | at most 10 | extracted | 2.299 | 2.063 | 2.371 | 2.115 | 2.353 |
 
 signoff computes these goals from the rows above (spec.ROW is a row's value, the others are goals):
 
 | Goal | Definition | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|
 | offset_spec_CORNER_mv | abs(spec.offset_mean_CORNER) + 6.1 * spec.offset_sigma_CORNER | at most 80 | 34.73 | 30.24 | 37.35 | 29.35 | 39.47 |
-| split_over_spec_CORNER | spec.split_CORNER / offset_spec_CORNER_mv | at least 1.2 | 6.637 | 6.068 | 7.196 | 6.436 | 6.659 |
+| split_over_spec_CORNER | spec.split_CORNER / offset_spec_CORNER_mv | at least 1.2 | 6.603 | 6.164 | 7.151 | 6.452 | 6.648 |
 | model_error_CORNER_mv | abs(spec.model_mean_CORNER - spec.offset_mean_CORNER) | at most 3 | 0.1666 | 0.7515 | 0.8896 | 1.011 | 1.458 |
-| model_split_match_CORNER | abs(spec.model_split_CORNER / spec.split_CORNER - 1) | at most 0.25 | 0.08679 | 0.07474 | 0.07808 | 0.1217 | 0.01364 |
-| sae_edge_match_CORNER | abs(spec.slice_sae_edge_CORNER / spec.macro_sae_edge_CORNER - 1) | at most 0.1 | 0.05033 | 0.04392 | 0.06334 | 0.0359 | 0.08301 |
-| saiso_lag_match_CORNER | abs(spec.slice_saiso_lag_CORNER / spec.macro_saiso_lag_CORNER - 1) | at most 0.1 | 0.04311 | 0.04928 | 0.04061 | 0.04249 | 0.05782 |
+| model_split_match_CORNER | abs(spec.model_split_CORNER / spec.split_CORNER - 1) | at most 0.25 | 0.09237 | 0.05798 | 0.08484 | 0.119 | 0.01524 |
+| sae_edge_match_CORNER | abs(spec.slice_sae_edge_CORNER / spec.macro_sae_edge_CORNER - 1) | at most 0.1 | 0.05222 | 0.04745 | 0.06682 | 0.04519 | 0.08655 |
+| saiso_lag_match_CORNER | abs(spec.slice_saiso_lag_CORNER / spec.macro_saiso_lag_CORNER - 1) | at most 0.1 | 0.04486 | 0.05212 | 0.04383 | 0.05095 | 0.06113 |
 | offset1_spec_CORNER_mv | abs(spec.offset1_mean_CORNER) + 6.1 * spec.offset1_sigma_CORNER | at most 80 | 35.52 | 30.75 | 38.57 | 29.97 | 40.5 |
 | offset_spec_pair_CORNER_mv | max(offset_spec_CORNER_mv, offset1_spec_CORNER_mv) | at most 80 | 35.52 | 30.75 | 38.57 | 29.97 | 40.5 |
-| split_over_pair_spec_CORNER | spec.split_CORNER / offset_spec_pair_CORNER_mv | at least 1.2 | 6.489 | 5.969 | 6.969 | 6.303 | 6.489 |
+| split_over_pair_spec_CORNER | spec.split_CORNER / offset_spec_pair_CORNER_mv | at least 1.2 | 6.456 | 6.063 | 6.925 | 6.318 | 6.478 |
 
 | Goal | Definition | Limit | Value |
 |---|---|---|---|
@@ -181,7 +185,7 @@ signoff computes these goals from the rows above (spec.ROW is a row's value, the
 | aged_improvement1 | 1 - aged_skew1_spec_mv / aged_balanced1_spec_mv | at least 0.15 | 0.4348 |
 | offset_spec_pair_worst_mv | max(offset_spec_pair_tt_mv, offset_spec_pair_ss_cold_mv, offset_spec_pair_ff_hot_mv, offset_spec_pair_fs_cold_mv, offset_spec_pair_sf_hot_mv) | none | 40.5 |
 
-The drawn core on its own, from the run of commit a52d315 on 2026-12-24, with both columns of each column pair read at +60 and -60 mV:
+The drawn core on its own, from the run of commit 88b1d03 on 2026-12-24, with both columns of each column pair read at +60 and -60 mV:
 
 | Row | About | Unit | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -198,7 +202,7 @@ The drawn core on its own, from the run of commit a52d315 on 2026-12-24, with bo
 
 ![offset distributions](img/datasheet_offset.png)
 
-Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit a52d315 on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV.
+Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit 88b1d03 on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV.
 
 ### Offset against skew ratio
 
@@ -210,19 +214,19 @@ The lines are the model's mean offset, wursense.model's built_in_mv(skew, veff) 
 
 ![read waveforms](img/datasheet_read.png)
 
-The first read of the pattern bench at tt, ss_cold, column 0, from the run of commit a52d315 on 2026-12-24 (extracted). SAISO isolates the latch nodes from the bitlines before SAE fires, and the latch then resolves the split that it holds.
+The first read of the pattern bench at tt, ss_cold, column 0, from the run of commit 88b1d03 on 2026-12-24 (extracted). SAISO isolates the latch nodes from the bitlines before SAE fires, and the latch then resolves the split that it holds.
 
 ### Wake-up
 
 ![wake-up](img/datasheet_wake.png)
 
-The end of the power-down in the powerdown bench at tt, from the run of commit a52d315 on 2026-12-24 (extracted). PD falls, the header charges VDDP, the precharge brings the bitlines to VDD, and READY rises at the next edge of CLK.
+The end of the power-down in the powerdown bench at tt, from the run of commit 88b1d03 on 2026-12-24 (extracted). PD falls, the header charges VDDP, the precharge brings the bitlines to VDD, and READY rises at the next edge of CLK.
 
 ### Corners
 
 ![access time and power-down current over corners](img/datasheet_corners.png)
 
-Access time and supply current in power-down at the 5 corners of the run of commit a52d315 on 2026-12-24 (extracted). The crossings of supply, temperature and process are not in this plot, because no make corners run was given.
+Access time and supply current in power-down at the 5 corners of the run of commit 88b1d03 on 2026-12-24 (extracted). The crossings of supply, temperature and process are not in this plot, because no make corners run was given.
 
 ### The drawn core
 

@@ -247,7 +247,11 @@ minutes against the 130 that the project now holds CI to: pattern 83.0 and power
 It stays over its budget. The places to look are the gate of the step bound, which stays open until
 SAE has been high for 0.5 ns and every output is at a rail, the number of reads that the pattern
 bench resolves (all 32), and a lower source frequency where the 15 ps limit leaves room. None was
-tried in this landing.
+tried in that landing.
+
+The pattern bench now resolves seven reads (design notes, "Seven reads resolved instead of 32"),
+and the CI run of a fresh clone of 88b1d03 took 126.0 CPU minutes (pattern 63.2, powerdown 35.3),
+inside the 130, in 21.5 minutes on 8 cores.
 
 ## Built-in offset of the model from the paper's discharge depth
 
@@ -430,38 +434,38 @@ crossings fell on 60 ps steps and the access time moved by 33 ps.
 The input latches close when CKL rises, which is CLK through the sequencer's clock gate (CLKP) and a
 clkbuf_8, so A, D, EN and WE must hold for that long after CLK. The make timing run of 11eca80
 (20 ps codes, the column pairs extracted) measured the largest hold of these inputs and the
-clock-to-Q of the kit's dfxtp_1 on the same cell netlists (the flop bench):
+clock-to-Q of the kit's dfxtp_1 on the same cell netlists (the flop bench): 0.522 ns against
+0.270 ns at ss_cold, 0.272 against 0.159 at tt, 0.222 against 0.124 at ff_hot, 0.437 against 0.254
+at ss_low_hot and 0.197 against 0.111 at ff_high_cold. A register on the same clock wired straight
+to the macro's inputs therefore broke the hold at every corner, by 0.09 to 0.25 ns.
 
-| Corner | Largest hold, ns | Flop clock-to-Q, ns | Margin, ns |
-|---|---|---|---|
-| ss_cold | 0.522 | 0.270 | -0.252 |
-| tt | 0.272 | 0.159 | -0.113 |
-| ff_hot | 0.222 | 0.124 | -0.099 |
-| ss_low_hot | 0.437 | 0.254 | -0.183 |
-| ff_high_cold | 0.197 | 0.111 | -0.085 |
+The fix is built (commit 23debf3): one sky130_fd_sc_hd__dlygate4sd3_1 on VDDP in front of the D pin
+of each of the 22 input latches (cells/control.spice); PD has none. An earlier latch close (CKL from
+the CLK pin, bypassing the clock gate) was rejected as the only fix: it saves only the clock gate's
+0.10 to 0.15 ns at ff_hot. The design review's section on the proposed hold fix lists what came with
+it: the margin taken on the simulated figures, the corners ff_high_cold and ss_low_hot, the address
+setup searches moving all four bits and reading back every word, and the access time measured with
+the address at its setup. The make timing run of a fresh clone of 3c25251 (started 2026-12-24,
+139 to 169 CPU minutes a corner) gives:
 
-A register on the same clock wired straight to the macro's inputs therefore breaks the hold at every
-corner, by 0.09 to 0.25 ns. The datasheet says so, and an integration must add hold buffers on these
-inputs until the margin is positive with its clock skew. PD's hold is under 0.03 ns at every corner,
-well inside the flop's clock-to-Q, and needs nothing.
+| Corner | Largest hold, ns (input) | Flop clock-to-Q, ns | Margin, ns | Read access, address at its setup / inputs ahead, ns |
+|---|---|---|---|---|
+| ss_cold | 0.203 (A, WE) | 0.270 | 0.066 | 2.552 / 2.463 |
+| tt | 0.027 (PD) | 0.159 | 0.132 | 1.510 / 1.476 |
+| ff_hot | 0.026 (PD) | 0.124 | 0.098 | 1.144 / 1.140 |
+| ff_high_cold | 0.027 (PD) | 0.111 | 0.085 | 1.055 / 1.048 |
+| ss_low_hot | 0.060 (A) | 0.254 | 0.194 | 2.321 / 2.250 |
 
-The fix that we propose, not built yet, moves that delay into the macro: one
-sky130_fd_sc_hd__dlygate4sd3_1 on VDDP in front of the D pin of each of the 22 input latches. On the
-kit's cell netlists it delays an edge by 0.25 to 0.27 ns at ff and 1.98 V and by 0.67 to 0.71 ns at
-ss_cold (single-cell decks run for the design review's section on the proposed hold fix), so the
-hold falls to about -0.05 ns at ff_hot and -0.15 ns at ss_cold, and the margin against the flop
-becomes about 0.16 ns at ff_high_cold, 0.17 ns at ff_hot and 0.42 ns at ss_cold. The setup rises by
-the same delay, to about +0.3 ns at ss_cold against a 10 ns period. The access time from CLK is
-unchanged for inputs that arrive a delay ahead of the edge, as in every bench, because the latches
-are transparent while CLK is low and the decoder settles before the edge. An input at its setup
-limit reaches the decoder after the edge (review case H3), so the access time must also be measured
-with the inputs at their setup once the fix is built.
-The cost is 22 cells (about 220 um2 by their Liberty area) and up to about 60 uW of read power when
-every input toggles. An earlier latch close (CKL from the CLK pin, bypassing the clock gate) was
-rejected as the only fix: it saves only the clock gate's 0.10 to 0.15 ns at ff_hot. The design
-review's section on the proposed hold fix lists what must come with it: the margin sized on the
-simulated figures (now in make timing), the corners ff_high_cold and ss_low_hot (now in make
-timing), and the setup searches of A reading back every word after a write, which they do not yet.
+The margin is now positive at every corner of the run, so a register on the same clock can drive
+the inputs directly while the clock skew of the layout stays inside it; the thinnest is 0.066 ns at
+ss_cold, where the delay gate moved the hold by 0.32 ns, less than the 0.67 to 0.71 ns that the
+single-cell decks gave for its delay alone; where the rest went was not traced.
+At tt, ff_hot and ff_high_cold the largest hold is PD's, which has no delay gate. The setup of A,
+D, EN and WE rose by the same delay, to at most 0.188 ns (D at tt). With the address at its setup
+the read is 89 ps slower than with the inputs well ahead at ss_cold, and 71 ps at ss_low_hot, inside
+the 0.2 ns that the fix was allowed; with the inputs ahead, as every bench applies them, the access
+time at ss_cold is 2.473 ns in the CI run of 88b1d03 against 2.468 ns in that of a52d315, before
+the delay gates. They also raised the read power at tt from 0.837 to 0.869 mW (the same two runs).
 
 ## The last read on a longer step at ff and 1.62 V
 
