@@ -496,6 +496,12 @@ and fs_cold, and the model run across the read-1 fraction. Its cases:
        (0.066 to 0.194 ns). The read with its address at its setup is 89 ps slower at ss_cold.
      - make timing; tests/test_setup_hold.py; the datasheet's Input timing; design notes, "Hold
        longer than a fast register's clock-to-Q"
+   * - S7
+     - At d96c94b the datasheet let PD fall later than DR3's 2 ns, which fails the wake rows, and
+       omitted that its offset means hold for a first read from idle.
+     - moderate
+     - Both conditions stated; no circuit change.
+     - datasheet; README
 
 Review of the proposed hold fix
 -------------------------------

@@ -53,6 +53,13 @@ WAKE_CORNER = "tt"
 OFFSET_CORNER = "tt"
 RECORD_POINTS = ((0, "balanced_ratio", "balanced_offset_mv"), (1, "unit_ratio", "unit_offset_mv"))
 SKEW_DEVICES = 3
+# Conditions that the figures hold under, stated where a reader looks for them (the Access table, Input timing,
+# Power-down and wake-up, Characterised figures and the offset plot).
+PD_SETUP_NOTE = (f"The setup of PD only decides which edge samples it. The wake-up also needs the "
+                 f"{schedule.PD_RELEASE_NS:g} ns rule under Power-down and wake-up.")
+OFFSET_CONDITION = ("each decision starts from the amplifier's idle state, as the first read after a pause, on a "
+                    "fixed VDDP. In back-to-back reads the tail starts lower and the amplifier trips less negative, "
+                    "and these means and the aged figures are not for them.")
 PIXELS = (600, 400)
 PALETTE = 128
 DPI = 100
@@ -1055,7 +1062,7 @@ def document(inputs):
                 f"| Hold of EN, WE, A, D and PD after CLK | {hold:.3f} ns at worst ({hold_input}, {hold_corner}) |",
                 "",
                 "The setup and hold are measured on the whole macro and given per input and corner under Input "
-                "timing below."]
+                "timing below. " + PD_SETUP_NOTE]
     else:
         out += [f"| Setup of EN, WE, A, D and PD before CLK | {period - delay:g} ns, as the benches apply it |",
                 f"| Hold of EN, WE, A, D and PD after CLK | {delay:g} ns, as the benches apply it |",
@@ -1063,7 +1070,7 @@ def document(inputs):
                 f"The pattern and powerdown benches change the inputs {delay:g} ns after a rising edge of CLK, so "
                 f"they are stable for {period - delay:g} ns before the next one. No make timing run was given, so "
                 f"holds shorter than {delay:g} ns and setups shorter than {period - delay:g} ns are not "
-                "characterised here, and a design that uses the macro must meet both figures."]
+                "characterised here, and a design that uses the macro must meet both figures. " + PD_SETUP_NOTE]
     out += [""]
     if timing:
         short = [corner for corner, figures, flop, _ in timing.columns if flop <= figures["hold_largest_ns"]]
@@ -1102,6 +1109,8 @@ def document(inputs):
                     ""]
         out += timing.lines
         out += ["",
+                PD_SETUP_NOTE,
+                "",
                 "A register that drives an input from the same clock changes it one clock-to-Q after the edge. "
                 "The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the "
                 "macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold "
@@ -1145,9 +1154,11 @@ def document(inputs):
             f"The powerdown bench runs WAKE = 0 and releases PD {schedule.PD_RELEASE_NS:g} ns after an edge, so "
             f"the periphery has about {period - schedule.PD_RELEASE_NS:g} ns to charge before READY. READY then "
             f"rises {wake_ns:.4g} ns after PD falls at worst ({wake_corner}), with the bitlines within "
-            f"{config.rows['wake_bitlines'].high:g} mV of VDD and the first read correct at every corner. A later "
-            "release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one "
-            "clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply "
+            f"{config.rows['wake_bitlines'].high:g} mV of VDD and the first read correct at every corner. With "
+            f"WAKE = 0, PD must fall at most {schedule.PD_RELEASE_NS:g} ns after a rising edge of CLK. A later "
+            "release fails, because READY can rise at the next edge before the bitlines are precharged. Each step "
+            "of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the "
+            "sequencer only. The supply "
             f"current in power-down is at most {current:.4g} uA ({current_corner}, limit "
             f"{config.rows['powerdown_current'].high:g} uA).",
             "",
@@ -1167,6 +1178,8 @@ def document(inputs):
             "netlist that each bench ran. Schematic means that no cell was extracted, and model means a figure "
             "of wursense.model. Rows named NAME_CORNER are one row a corner. A value outside its limit is marked "
             "missed, and n/a marks a corner at which the configuration does not state the row.",
+            "",
+            "In the offset, balanced and aged rows, " + OFFSET_CONDITION,
             ""]
     out += rows_table(inputs.lines, locked)
     if inputs.others:
@@ -1204,7 +1217,8 @@ def document(inputs):
             f"one {mean(zero_balanced):.2f} mV and {sigma(zero_balanced):.2f} mV. The aged bench gives both "
             "amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the "
             f"skewed mean is {mean(aged_skewed):.2f} mV and the balanced one {mean(aged_balanced):.2f} mV, with "
-            f"sigmas of {sigma(aged_skewed):.2f} and {sigma(aged_balanced):.2f} mV.",
+            f"sigmas of {sigma(aged_skewed):.2f} and {sigma(aged_balanced):.2f} mV. " + OFFSET_CONDITION[0].upper()
+            + OFFSET_CONDITION[1:],
             "",
             "### Offset against skew ratio",
             ""]

@@ -98,7 +98,9 @@ amplifiers one mismatch draw and 30 mV on the pair that a read-1 stresses; the s
 25.6 mV against 45.9 mV for the balanced amplifier, an improvement of 44.1%. At time zero the
 balanced amplifier has a mean of +0.62 mV and a sigma of 2.84 mV at tt. The sequencer's flow rows
 are timed over the slow and fast Liberty corners with a 5% derate. The model's mean is within
-1.5 mV of the transistors' 40-sample mean at every corner (the model section below). The macro's
+1.5 mV of the transistors' 40-sample mean at every corner (the model section below). This holds
+for the first read from the idle state. Against back-to-back reads the model's mean misses the
+specification's 3 mV. The macro's
 area is a floorplan estimate of 8,166 um2, 0.0314 bit/um2 (the hold delays added about 220 um2), against 0.0430 bit/um2 for the kit's
 OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (479.78 um by 397.5 um for 8 kbit);
 `python3 -m wursense.area --table` gives its parts (the array at a 3.0 um by 2.5 um logic-rule
@@ -194,7 +196,9 @@ written by `make model-parameters` from one run of the bench at the five corners
   mu0 = -(Veff/2) s/(1 + s), s = n Cd/CL. CL and CL + n Cd are the small-signal capacitances of
   SAOUTB and SAOUT, averaged over their fall from VDD to the latch's metastable point. Veff is found
   from the balanced cell with one skew device added, against the balanced cell, both drawn, so the
-  model's mean for the product's three devices is a prediction from one.
+  model's mean for the product's three devices is a prediction from one. This holds for the first
+  read from the idle state. Against back-to-back reads the model's mean misses the specification's
+  3 mV.
 - Aging: a device group stressed for a duty d shifts by dVth(d) = 30 mV d^(1/6). The power law in
   stress time is that of "SRAM Read Performance Degradation under Asymmetric NBTI and PBTI Stress",
   Section III; the exponent 1/6 is the reaction-diffusion value, and scaling the stress time by the

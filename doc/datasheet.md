@@ -35,7 +35,7 @@ An access is set up on EN, WE, A and D and starts at the rising edge of CLK, whi
 | Setup of EN, WE, A, D and PD before CLK | 0.191 ns at worst (PD, ss_low_hot) |
 | Hold of EN, WE, A, D and PD after CLK | 0.203 ns at worst (WE, ss_cold) |
 
-The setup and hold are measured on the whole macro and given per input and corner under Input timing below.
+The setup and hold are measured on the whole macro and given per input and corner under Input timing below. The setup of PD only decides which edge samples it. The wake-up also needs the 2 ns rule under Power-down and wake-up.
 
 ## Input timing
 
@@ -60,6 +60,8 @@ Besides the locked corners the run takes ff_high_cold (ff, 1.98 V, -40 C) and ss
 | largest hold, ns | 0.027 | 0.203 | 0.026 | 0.027 | 0.060 |
 | read access, address at its setup, ns | 1.510 | 2.552 | 1.144 | 1.055 | 2.321 |
 | read access, inputs well ahead, ns | 1.476 | 2.463 | 1.140 | 1.048 | 2.250 |
+
+The setup of PD only decides which edge samples it. The wake-up also needs the 2 ns rule under Power-down and wake-up.
 
 A register that drives an input from the same clock changes it one clock-to-Q after the edge. The input's hold is met where that clock-to-Q plus the wire's delay, less any lag of the macro's CLK behind the register's clock, exceeds the hold. The table sets the largest hold against the clock-to-Q of the kit's sky130_fd_sc_hd__dfxtp_1, simulated in the same run on the same cell netlists as the macro's, clocked through the benches' clock buffer and loaded by one input latch (the flop bench). The kit's cell netlists carry no wiring, so both the hold and the simulated clock-to-Q are shorter than the Liberty's, and the margin is taken on the simulated figures alone. The Liberty's smallest clock-to-Q, at the sharpest clock and the lightest load of its tables, is given beside them.
 
@@ -86,7 +88,7 @@ The header turns on again as soon as PD falls. READY rises at the (WAKE + 1)-th 
 | 2 | 3 |
 | 3 | 4 |
 
-The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. A later release of PD in the cycle leaves less time and is not characterised. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 25.02 uA (ff_hot, limit 30 uA).
+The powerdown bench runs WAKE = 0 and releases PD 2 ns after an edge, so the periphery has about 8 ns to charge before READY. READY then rises 8.584 ns after PD falls at worst (ss_cold), with the bitlines within 20 mV of VDD and the first read correct at every corner. With WAKE = 0, PD must fall at most 2 ns after a rising edge of CLK. A later release fails, because READY can rise at the next edge before the bitlines are precharged. Each step of WAKE adds one clock period, and the codes 1 to 3 are verified in the RTL testbench of the sequencer only. The supply current in power-down is at most 25.02 uA (ff_hot, limit 30 uA).
 
 ## Characterised figures
 
@@ -101,6 +103,8 @@ The macro's figures are from the run of commit 88b1d03 on 2026-12-24 (`signoff r
 | sf_hot | sf | 1.98 V | 125 C | typical |
 
 The View column tells what was simulated. Extracted means that the column pairs (precharge, write drivers and sense amplifiers) are Magic's capacitance-only extraction of their layout, with the mismatch draw on the extracted devices, while the array, replica, decoder, wordline drivers, control, header, output latches and sequencer are schematics with estimated wire loads. signoff's own values.csv calls such rows schematic, because not every cell is drawn, so the generator reads the netlist that each bench ran. Schematic means that no cell was extracted, and model means a figure of wursense.model. Rows named NAME_CORNER are one row a corner. A value outside its limit is marked missed, and n/a marks a corner at which the configuration does not state the row.
+
+In the offset, balanced and aged rows, each decision starts from the amplifier's idle state, as the first read after a pause, on a fixed VDDP. In back-to-back reads the tail starts lower and the amplifier trips less negative, and these means and the aged figures are not for them.
 
 | Row | About | Unit | Limit | View | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -202,7 +206,7 @@ The drawn core on its own, from the run of commit 88b1d03 on 2026-12-24, with bo
 
 ![offset distributions](img/datasheet_offset.png)
 
-Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit 88b1d03 on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV.
+Offsets of the skewed and the balanced amplifier at tt, one per mismatch sample, from the run of commit 88b1d03 on 2026-12-24 (extracted). At time zero the skewed amplifier has a mean of -20.14 mV and a sigma of 2.39 mV, the balanced one 0.62 mV and 2.84 mV. The aged bench gives both amplifiers the same draw and 30 mV of threshold shift on the pair that a read of 1 stresses. Aged, the skewed mean is 10.69 mV and the balanced one 31.05 mV, with sigmas of 2.45 and 2.43 mV. Each decision starts from the amplifier's idle state, as the first read after a pause, on a fixed VDDP. In back-to-back reads the tail starts lower and the amplifier trips less negative, and these means and the aged figures are not for them.
 
 ### Offset against skew ratio
 
