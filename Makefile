@@ -106,9 +106,11 @@ signoff: views layout
 
 test: unit signoff
 
-# the drawn column pair core: build/layout/column_pair.gds and column_pair_balanced.gds
+# the drawn column pair core: build/layout/column_pair.gds and column_pair_balanced.gds, then the kit's implant
+# enclosure rules (psd.5a, psd.5b, nsd.5a, nsd.5b) that signoff's KLayout deck does not hold; a marker fails
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/column_pair.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/implants.py build/layout/column_pair.gds build/layout/column_pair_balanced.gds
 
 # LVS of the drawn core, then Magic's netlists of it, as signoff simulates them
 extract: layout

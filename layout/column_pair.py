@@ -227,11 +227,12 @@ class Amplifier:
     def bands(self, pen):
         y, width = self.y, PAIR_WIDTH
 
-        # VSS band
+        # VSS band, its tap 0.2 um in from the sides: psdm encloses its ends by 0.2 um, over psd.5b's 0.125 um, and
+        # pairs abutted leave 0.4 um between their taps, over the 0.27 um diffusion spacing
         bottom = y["tap_bottom"]
-        pen.box("tap", 0, bottom, width, bottom + 0.41)
+        pen.box("tap", 0.2, bottom, width - 0.2, bottom + 0.41)
         pen.box("psdm", 0, bottom - 0.125, width, bottom + 0.535)
-        pen.row_contacts(0, width, bottom + 0.205)
+        pen.row_contacts(0.2, width - 0.2, bottom + 0.205)
         pen.box("met1", 0, bottom + 0.04, width, bottom + 0.37)
         for x in range(8):
             pen.mcon(0.375 + x * 0.75, bottom + 0.205)
@@ -492,13 +493,13 @@ class Column:
             pen.mcon(xc, pad_y, pad=True)
             pen.text("met1", name, xc, pad_y)
 
-        # VSS source up to the band
+        # VSS source up to the band, whose tap stops 0.2 um in from the pair's side, as the VDDP band's does
         tap = self.tap
         pen.box("li", centre - 0.085, bottom + 0.3, centre + 0.085, tap + 0.2)
-        pen.box("tap", 0, tap, COLUMN_PITCH, tap + 0.41)
+        pen.box("tap", 0.2 * (1 - index), tap, COLUMN_PITCH - 0.2 * index, tap + 0.41)
         pen.box("psdm", 0, tap - 0.125, COLUMN_PITCH, tap + 0.535)
         pen.box("nsdm", 0, bottom - 0.125, COLUMN_PITCH, tap - 0.125)
-        pen.row_contacts(0, COLUMN_PITCH, tap + 0.205)
+        pen.row_contacts(0.2 * (1 - index), COLUMN_PITCH - 0.2 * index, tap + 0.205)
         pen.box("li", 0, tap + 0.12, COLUMN_PITCH, tap + 0.29)
         pen.box("met1", 0, tap + 0.04, COLUMN_PITCH, tap + 0.37)
         for x in range(4):

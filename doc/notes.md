@@ -541,3 +541,14 @@ converges at once. The setup and hold search, whose array presets must survive, 
 from its initial conditions instead (tran with uic), with both nodes of every preset cell given;
 the macro then powers up with RST_N low before the first edge.
 
+
+## Taps at the column pair's sides
+
+The three p taps of the column pair (each amplifier's VSS band and the write drivers' VSS band) ran
+out to the cell's sides, where their psdm ends too. psdm then enclosed each tap's two ends by 0 um,
+against the kit's 0.125 um (psd.5b): six markers in each cell at commit 1c94e91, at x = 0 and x = 6
+um (layout/implants.py on that commit's `make layout`). signoff passed DRC on it: its KLayout deck
+holds no implant enclosure rule, and Magic's full rules raised nothing. The n taps had already
+stopped 0.2 um inside, to stay in the well. The p taps now stop 0.2 um inside as well, which also
+keeps abutted pairs' taps 0.4 um apart, and `make layout` holds both cells to psd.5a, psd.5b, nsd.5a
+and nsd.5b.
