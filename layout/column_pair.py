@@ -58,6 +58,9 @@ TRUNK = 0.26
 BRIDGE_PITCH = 0.4      # two 0.26 um met2 tracks at the 0.14 um spacing
 SHIELD_OFFSET = 0.6     # 0.26 um shields at the same spacing outside them
 STRAP_PITCH = 0.5
+TAP_INSET = 0.2         # every tap stops this far in from the pair's sides: its implant encloses its ends by more
+                        # than 0.125 um (psd.5b, nsd.5b), the n taps stay in the well, and abutted pairs leave
+                        # 0.4 um between taps, over the 0.27 um diffusion spacing
 
 
 def nm(value):
@@ -227,21 +230,20 @@ class Amplifier:
     def bands(self, pen):
         y, width = self.y, PAIR_WIDTH
 
-        # VSS band, its tap 0.2 um in from the sides: psdm encloses its ends by 0.2 um, over psd.5b's 0.125 um, and
-        # pairs abutted leave 0.4 um between their taps, over the 0.27 um diffusion spacing
+        # VSS band
         bottom = y["tap_bottom"]
-        pen.box("tap", 0.2, bottom, width - 0.2, bottom + 0.41)
+        pen.box("tap", TAP_INSET, bottom, width - TAP_INSET, bottom + 0.41)
         pen.box("psdm", 0, bottom - 0.125, width, bottom + 0.535)
-        pen.row_contacts(0.2, width - 0.2, bottom + 0.205)
+        pen.row_contacts(TAP_INSET, width - TAP_INSET, bottom + 0.205)
         pen.box("met1", 0, bottom + 0.04, width, bottom + 0.37)
         for x in range(8):
             pen.mcon(0.375 + x * 0.75, bottom + 0.205)
 
         # VDDP band, kept inside the well at the sides
         top = y["tap_top"]
-        pen.box("tap", 0.2, top, width - 0.2, top + 0.41)
+        pen.box("tap", TAP_INSET, top, width - TAP_INSET, top + 0.41)
         pen.box("nsdm", 0, top - 0.125, width, top + 0.535)
-        pen.row_contacts(0.2, width - 0.2, top + 0.205)
+        pen.row_contacts(TAP_INSET, width - TAP_INSET, top + 0.205)
         pen.box("met1", 0, top + 0.04, width, top + 0.37)
         for x in range(8):
             pen.mcon(0.375 + x * 0.75, top + 0.205)
@@ -462,6 +464,11 @@ class Column:
         self.write_driver(pen.moved(0, 0), index)
         self.precharge(pen.moved(0, self.write_height), index)
 
+    @staticmethod
+    def tap_span(index):
+        """x of a column's tap strip, set in from the pair's side only: the two columns' strips meet in the middle."""
+        return TAP_INSET * (1 - index), COLUMN_PITCH - TAP_INSET * index
+
     def write_driver(self, pen, index):
         y_pad, bottom = 0.3, 0.575
         middle = bottom + WRITE_W / 2
@@ -493,13 +500,14 @@ class Column:
             pen.mcon(xc, pad_y, pad=True)
             pen.text("met1", name, xc, pad_y)
 
-        # VSS source up to the band, whose tap stops 0.2 um in from the pair's side, as the VDDP band's does
+        # VSS source up to the band
         tap = self.tap
+        left, right = self.tap_span(index)
         pen.box("li", centre - 0.085, bottom + 0.3, centre + 0.085, tap + 0.2)
-        pen.box("tap", 0.2 * (1 - index), tap, COLUMN_PITCH - 0.2 * index, tap + 0.41)
+        pen.box("tap", left, tap, right, tap + 0.41)
         pen.box("psdm", 0, tap - 0.125, COLUMN_PITCH, tap + 0.535)
         pen.box("nsdm", 0, bottom - 0.125, COLUMN_PITCH, tap - 0.125)
-        pen.row_contacts(0.2 * (1 - index), COLUMN_PITCH - 0.2 * index, tap + 0.205)
+        pen.row_contacts(left, right, tap + 0.205)
         pen.box("li", 0, tap + 0.12, COLUMN_PITCH, tap + 0.29)
         pen.box("met1", 0, tap + 0.04, COLUMN_PITCH, tap + 0.37)
         for x in range(4):
@@ -536,12 +544,13 @@ class Column:
         # VDDP sources up to the band
         for x in (BITLINE_X + REGION / 2 + PRECHARGE_L + REGION / 2, BITLINE_B_X - REGION / 2 - PRECHARGE_L - REGION / 2):
             pen.box("li", x - 0.085, row + 0.3, x + 0.085, tap + 0.2)
-        pen.box("tap", 0.2 * (1 - index), tap, COLUMN_PITCH - 0.2 * index, tap + 0.41)
+        left, right = self.tap_span(index)
+        pen.box("tap", left, tap, right, tap + 0.41)
         pen.box("nsdm", 0, tap - 0.125, COLUMN_PITCH, tap + 0.535)
         pen.box("psdm", 0, equal - 0.125, COLUMN_PITCH, tap - 0.125)
         pen.box("nwell", 0, 0.4, COLUMN_PITCH, tap + 0.59)
-        pen.row_contacts(0.2 * (1 - index), COLUMN_PITCH - 0.2 * index, tap + 0.205)
-        pen.box("li", 0.2 * (1 - index), tap + 0.12, COLUMN_PITCH - 0.2 * index, tap + 0.29)
+        pen.row_contacts(left, right, tap + 0.205)
+        pen.box("li", left, tap + 0.12, right, tap + 0.29)
         pen.box("met1", 0, tap + 0.04, COLUMN_PITCH, tap + 0.37)
         for x in range(4):
             pen.mcon(0.375 + x * 0.75, tap + 0.205)

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+import column_pair
+
 ENCLOSURE_NM = 125
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44)}
+LAYERS = {name: column_pair.LAYERS[name] for name in ("diff", "tap", "psdm", "nsdm")}
 RULES = (("psd.5a", "psdm", "diff"), ("psd.5b", "psdm", "tap"), ("nsd.5a", "nsdm", "diff"), ("nsd.5b", "nsdm", "tap"))
 
 
